@@ -1,0 +1,168 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design by reviewers who had no part in it. They worked
+cases by hand from the kit's model and corner files. A second review of the plan added three cases. The table
+keeps each fault, its severity, the fix or the reason for none, and the test or run that covers it. Serious
+faults are named in bold.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - **Level shift moves more than the trim can take back.** SF_p fed from a constant-gm current gives a
+       packet near 587 fC at ss_hot, which code 0 cannot bring below 505 fC.
+     - serious
+     - SF_p is biased near its zero-temperature-coefficient point by the temperature-flat current of the bias,
+       and the resistor drop is a ratio of two rppd resistors. The trim LSB is 1.0 % of the array, so the
+       reach is -16 % and +15 %, wider than the "about +-12 %" of the specification, because the MIM moves
+       +-10 % between the cap corners on its own.
+     - ``replica`` bench (``replica.v_ls`` at every corner, a stretch row); ``packet.q_pretrim_fc`` and
+       ``packet.code`` at every corner. The model's ``packet_trimmed`` row is not built yet.
+   * - DR-2
+     - **Removal noise counted once per event.** The plate is sampled when precharge opens and again when dump
+       opens.
+     - serious
+     - The hand term is kT (C_sw + C_sw || C_node) at the corner's temperature.
+     - ``noise`` row at every corner, with ``noise.removal_e`` printed on its own.
+   * - DR-3
+     - **Noise, settling and power cannot all be met by the loop's own load.**
+     - serious
+     - A readout filter (R_r, C_r) on the residual output sets the noise bandwidth. The loop keeps about
+       1.5 pF.
+     - ``noise``, ``settling`` and ``power`` rows on one design point.
+   * - DR-4
+     - **Reset state has the least phase margin and was not benched.**
+     - serious
+     - The stability bench runs the idle, dump and reset states, with the reset switch's on-resistance, and
+       reports the lowest margin.
+     - ``phase_margin`` row.
+   * - DR-5
+     - **Settling at ss_cold had no margin.**
+     - serious
+     - Small loop load and the budget taken at ss_cold currents.
+     - ``settling`` row at ss_cold and ss_hot.
+   * - DR-6
+     - **CI time exceeded 30 minutes on 8 cores.**
+     - serious
+     - The sequencer runs in ``d_cosim``. Trimmed benches trim with one event at code 16 and one at a computed
+       code. Faults aim at short benches.
+     - ``.ci/run`` prints the signoff wall time.
+   * - DR-7
+     - **The output-step packet turns a feedback-capacitor error into false flatness.**
+     - serious
+     - The effective feedback capacitance is I / |dV/dt| of the ramp at 1 uA in the same bench. The channel
+       residual uses the same calibration.
+     - ``tests/test_waveform.py`` (feedback capacitor 10 % off), ``flatness`` rows.
+   * - DR-8
+     - The output dips about 0.2 V below the threshold at 1 uA before dump closes.
+     - minor
+     - Voltage plan floor of 0.85 V.
+     - ``channel.out_fast_low_v``
+   * - DR-9
+     - SF_p recharges the plate more slowly than 100 ns of precharge.
+     - minor
+     - 12.5 uA in SF_p, N_pre of 6, both parameters.
+     - ``channel`` and sustained 2 uA runs.
+   * - DR-10
+     - A settle deck cut at 200 ns can never fail.
+     - minor
+     - Dump held 1 us in the settle deck.
+     - ``settling`` row.
+   * - DR-11
+     - One event at 2 uA says nothing about sustained operation.
+     - minor
+     - Three sustained events at 2 uA.
+     - ``flatness_2u`` stretch row.
+   * - DR-12
+     - ``.ac`` and ``.noise`` decks without a DC path at the input node.
+     - minor
+     - A DC path of negligible noise, and the operating point printed.
+     - ``stability`` and ``noise`` decks.
+   * - DR-13
+     - SF_p with its body at avss has a gain near 0.82.
+     - minor
+     - Budgeted.
+     - ``flatness`` rows.
+   * - DR-14
+     - The open dump switch leaks up to about 0.1 nA at 85 C.
+     - minor
+     - Stated in the datasheet, calibrated at 1 uA.
+     - Datasheet leakage figure (not written yet).
+   * - DR-15
+     - 3.6 V gate drive exceeds the 3.3 V rating.
+     - minor
+     - Rated lengths, stated in the datasheet.
+     - Datasheet (not written yet).
+   * - DR-16
+     - DVDD 1.08 V with AVDD 3.6 V at ss and cold was missing from the crossings.
+     - minor
+     - Added to the crossings.
+     - ``sequence`` bench at ss_cold with vdd 3.6 V.
+   * - DR-17
+     - A pulse over about 2.5 pC, or en low for 3 us at 1 uA, clips the output.
+     - minor
+     - Range stated, recovery benched.
+     - Overload bench (not built yet).
+   * - DR-18
+     - Count and residual read at exactly 5 us can be one packet apart.
+     - minor
+     - Read after the sequencer is idle.
+     - ``channel`` bench.
+   * - DR-19
+     - The trim reach is asymmetric.
+     - minor
+     - Both reaches stated.
+     - Trim figures.
+   * - DR-20
+     - The stretch noise of 300 e is below the removal term.
+     - minor
+     - None, a stretch row.
+     - ``noise_low`` stretch row.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-1
+     - **The readout filter loads the integrator.** R_r on out_fast draws about 20 uA after a 1 V step, which
+       the loop supplies through an input error of about 30 mV, still 12 mV at 200 ns (0.7 % of the packet).
+     - serious
+     - A unity-gain buffer with NMOS and PMOS input halves drives R_r from out_fast. Its input capacitance is
+       about 55 fF and it adds 72 to 89 e to the noise estimate.
+     - ``settling`` row, which measures the removal plate and so sees any input-node tail.
+   * - R-2
+     - **Replica noise sampled on the removal capacitor was left out.** The precharge sink's noise through
+       R_ls adds about twice kT/C_sw.
+     - serious
+     - The noise deck also runs ``.noise`` at the plate with precharge closed. Its excess over kT/C_sw is
+       added to ``noise.enc_e`` and printed as ``noise.replica_e``. The case holds and is worse than the review
+       found: the bias block's output current noise reaches the plate through the precharge sink, and the
+       term is 1200 to 1330 e. Not fixed yet.
+     - ``noise`` row, on the pending list.
+   * - R-3
+     - **V_ls compensation relies on resistor and threshold corners moving together.**
+     - serious
+     - The case holds. ``ib_flat`` is partly a constant-gm current, so the rppd drop follows 1/R. Hand runs of
+       the replica give V_ls +5.8 % at ss with res bcs and -6.5 % at ff with res wcs, which with the MIM
+       corner puts the packet at +16.4 % and -15.8 %, just beyond the trim reach of -16.3 % and +15.0 %. Not
+       fixed yet.
+     - Replica hand runs at the crossings with passives opposed, recorded in the replica design note. On the
+       pending list.

@@ -1,0 +1,182 @@
+Integrator
+==========
+
+Design
+------
+
+The integrator is a folded cascode with an NMOS input pair. The inverting gate (``xinput``) sits on ``in`` and
+the non-inverting gate (``xreference``) on ``vref``. The 500 fF feedback capacitor runs from ``in`` to
+``out_fast`` with its bottom plate on ``out_fast``, so that its substrate parasitic loads the output and not the
+input node. The input pair takes 100 uA from the tail, and each PMOS source carries 65 uA, which leaves 15 uA in
+each cascode branch. A wide-swing NMOS mirror with 0.1 V of rppd degeneration folds the two branches into one
+output. The cascode gates are set by triode-stacked bias branches, so that the gain stays above 60 dB from about 0.6 V
+of ``out_fast`` to about 0.7 V below ``avdd``.
+
+Every internal current is a ratio of ``ib``, which enters a diode-connected 4u/2u NMOS. A 6u/2u PMOS diode fed
+with one unit sets the PMOS side. A 150 fF capacitor on ``out_fast`` lowers the crossover to between 37 and 53 MHz.
+Settling is far inside its limit, so this speed is given up for phase margin.
+
+The reset switch is a single 0.5u/2u PMOS across the feedback capacitor, driven by ``rst_hb``. ``rst_h`` is not
+connected. The switch is about 100 kohm when closed. A switch of a few kohm would put a pole with the input node
+near the loop crossover. At 100 kohm the reset loop behaves like the idle loop, and the feedback capacitor is
+cleared with a time constant of 45 to 63 ns.
+
+The residual leaves through a unity-gain buffer and the readout filter. The buffer is an NMOS-input and a
+PMOS-input transconductor with their outputs tied, so that its input range covers the whole swing of
+``out_fast``. The PMOS pair sits in its own well at its source. Each half takes 20 uA. The filter is a 50 kohm
+rppd resistor into a 4 pF MIM capacitor (200 ns). It sets the noise bandwidth of ``out`` and is outside the loop.
+Wire loads of 5 fF are placed on ``in`` and ``out_fast``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``avdd``, ``avss``
+     - supply
+     - 3.0 to 3.6 V analog supply
+   * - ``in``
+     - inout
+     - input node, held at ``vref``, into which the sensor current flows
+   * - ``out_fast``
+     - output
+     - integrator output, falls at I / 500 fF and rises 1.0 V at each removal
+   * - ``out``
+     - output
+     - residual through the buffer and the 200 ns filter
+   * - ``vref``
+     - input
+     - non-inverting gate, high impedance
+   * - ``rst_h``, ``rst_hb``
+     - input
+     - reset drive, where ``rst_hb`` low closes the switch (``rst_h`` is not connected)
+   * - ``ib``
+     - input
+     - 10 uA sourced into the block
+
+Results
+-------
+
+The figures below are from the schematic with the bias, replica and removal blocks as transistors. The
+comparator inputs are 30 fF capacitors until its netlist exists. The stability and noise rows were run with
+``signoff sim`` at every corner. The rest are hand runs of copies of the decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Source
+   * - phase margin idle, dump, reset (deg)
+     - 75.3, 82.3, 74.7
+     - 75.3, 82.7, 76.7
+     - 75.3, 82.9, 76.8
+     - 75.4, 81.8, 74.5
+     - stability bench
+   * - crossover idle, dump, reset (MHz)
+     - 48, 43, 47
+     - 44, 39, 40
+     - 42, 37, 39
+     - 53, 47, 52
+     - stability bench
+   * - phase margin by a Tian break at the gate (deg)
+     - 70.9, 77.7, 70.1
+     - 71.0, 78.2, 71.7
+     - 71.2, 78.5, 72.1
+     - 70.9, 77.1, 69.8
+     - hand run
+   * - effective feedback capacitance (fF)
+     - 501.9
+     - 551.8
+     - 552.2
+     - 452.1
+     - noise bench
+   * - amplifier term of the noise estimate (e rms)
+     - 257
+     - 240
+     - 286
+     - 280
+     - noise bench
+   * - removal plate settled to 1.7 mV (ns)
+     - 29
+     - 44
+     - 36
+     - 28
+     - hand run
+   * - supply current with the buffer (uA)
+     - 194
+     - 151
+     - 191
+     - 258
+     - hand run
+   * - gm of the input device (mS)
+     - 0.70
+     - 0.63
+     - 0.61
+     - 0.77
+     - hand run
+
+The Tian break was also run at the crossings of the specification. Its lowest margin is 70.0 degrees (ss and
+cold at 3.6 V), with 70.8 degrees for ff and hot at 3.0 V and at least 70.2 degrees for the passive crossings.
+The DC gain stays above 69 dB for ``out_fast`` from 0.85 to 2.2 V at 3.0 V, and above 60 dB from 1.45 to 2.8 V
+at 3.6 V with ``vref`` at 2.7 V. Over the same ranges the buffer follows ``out_fast`` within 3.5 mV. Its input
+capacitance is about 55 fF.
+
+A hand run with the noise of each device, weighted in the same way, gives 269 e at ss_hot. Of this the
+amplifier itself gives 174 e, the readout kT/C 142 e, the bias and ``vref`` 118 e and the buffer 89 e. The
+integrator and its buffer therefore give about 195 e against a budget of 130 e. The input pair and the PMOS sources carry most of it, in equal parts thermal and 1/f noise.
+In the hand runs no noise generator was negative or undefined, including the closed precharge and trim switches.
+
+Open items
+----------
+
+- The noise row is missed at every corner, because the replica term of the estimate is 1215 to 1340 e. The
+  plate noise against ``in`` is set mostly by the bias block's temperature-flat branch (``xpq``, ``xof``,
+  ``xmg``) and its core, carried by ``ib_flat`` into the replica's level shift. It does not come from the
+  integrator.
+- The integrator's own noise is about 195 e, above the 130 e of the budget. Without the replica term the
+  estimate at ss_hot is 448 e against 450 e.
+- The comparator load is a capacitor until ``ip/comparator.sp`` exists.
+
+Design notes
+------------
+
+**Top PMOS headroom.** The first triode stack for the PMOS cascode gate left 0.7 V on the PMOS sources, and the
+gain fell below 55 dB above 2.0 V of ``out_fast`` at ss_hot. The triode device was widened from 1u to 2.5u. This
+leaves about 0.5 V on the sources, and the gain holds above 69 dB up to 2.2 V.
+
+**Noise of the first cut.** The first sizes gave about 230 e of integrator noise at ss_hot. Short devices added
+1/f noise, the mirror added 56 e on each side, and the rhigh readout resistor moved the filter bandwidth by
+25 % over the corners. The input pair and the PMOS sources were lengthened to 1.5u and 2u, and the mirror was
+degenerated with 0.1 V of rppd. The readout resistor was changed to rppd, which moves 10 %. The result was
+about 200 e. The 130 e of the budget was not reached at this power.
+
+**Mirror pole.** The degeneration slowed the mirror pole, and the idle margin fell to 65 degrees. Smaller
+mirror devices (6u/1.5u) brought it back to about 70 degrees.
+
+**Loop break.** ``c_f`` and the inverting gate share ``in`` inside the block, so the stability bench injects
+at the non-inverting input and takes the loop gain as ``v(in) / (v(vref) - v(in))``. A hand run with Tian's
+double injection at the split gate of a copy reads 4 to 5 degrees lower, which left about 65 degrees. The 150 fF
+compensation capacitor was added to keep the Tian figure near 70 degrees.
+
+**Buffer headroom.** With 2u/4u PMOS loads the NMOS half of the buffer lost its output headroom near 2.2 V at
+3.0 V. ``out`` then read up to 134 mV low for ff and hot at 3.0 V. Loads of 4u/2u fix it, and the buffer error is within
+3.5 mV over the range.
+
+**Input node DC path.** The AC and noise decks close the DC loop with a 1e12 H inductor and a 0.6 V source
+from ``out_fast`` to ``in``, which is noiseless and open above a few hertz. The same inductor in a transient
+stopped at ss_cold with "timestep too small" at 0.5 ps. A 1e6 H inductor ran, and a 1e11 ohm resistor in its
+place found a false operating point with ``out_fast`` at the rail.
+
+**Noise deck and its post step.** The noise post step also reads ``csw_ff``, ``cnode_ff`` and
+``noise_plate.txt``. The deck takes the node capacitance as ``c_f`` times ``v(out_fast) / v(in)`` at 10 kHz with
+``in`` driven through ``vref``, and the removal capacitance as the change of that figure with dump closed. The
+plate noise is taken against ``in``, because slow motion of the input node reaches the plate through the
+replica and cancels in the packet.

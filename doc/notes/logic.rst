@@ -1,0 +1,294 @@
+Removal sequencer and phases
+============================
+
+The removal sequencer is a synchronous state machine at 50 MHz on sg13g2_stdcell. It turns a comparator trip into one precharge and dump cycle of the removal array and counts the events in a 12-bit counter. The phases block shifts its 1.2 V outputs and the five trim pins to 3.3 V switch drives and keeps precharge and dump from overlapping in the analog domain. In the transient benches the sequencer runs as RTL in ngspice's ``d_cosim`` through Icarus, with kit buffers at the analog boundary.
+
+Sequencer
+---------
+
+The source is ``rtl/sequencer.sv``. Every input except the clock is asynchronous to it.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - 50 MHz clock from the bench
+   * - rst_n
+     - in
+     - active-low reset, asserted asynchronously and released after two clocks
+   * - en
+     - in
+     - allows new events
+   * - trip
+     - in
+     - comparator output, high while ``out_fast`` is below ``vth``
+   * - pre
+     - out
+     - 1 closes the precharge switch
+   * - dump
+     - out
+     - 1 closes the dump switch
+   * - rst
+     - out
+     - 1 closes the integrator reset switch
+   * - count[11:0]
+     - out
+     - number of events since reset, saturating at 4095
+   * - ovf
+     - out
+     - set by an event that finds the count at 4095, cleared only by reset
+
+.. list-table:: Registers
+   :header-rows: 1
+
+   * - Register
+     - Bits
+     - Clock
+     - Function
+   * - reset_sync
+     - 2
+     - clk
+     - reset release, cleared asynchronously by rst_n
+   * - request_sync
+     - 2
+     - clk
+     - synchroniser of trip AND en
+   * - state
+     - 2
+     - clk
+     - IDLE, OPEN, DUMP, CLOSE
+   * - timer
+     - 4
+     - clk
+     - dump width in DUMP, precharge hold in IDLE
+   * - pre, dump
+     - 2
+     - clk
+     - switch commands
+   * - count, ovf
+     - 13
+     - gated clk
+     - event counter
+
+Normal operation
+~~~~~~~~~~~~~~~~
+
+While the sequencer is idle and the precharge hold has run out, a synchronised request starts an event. The event runs through the states below. The clock counts use the defaults N_DUMP = 8 and N_PRE = 6.
+
+.. list-table:: Event sequence
+   :header-rows: 1
+
+   * - State
+     - Clocks
+     - pre
+     - dump
+   * - OPEN
+     - 1
+     - 0
+     - 0
+   * - DUMP
+     - N_DUMP
+     - 0
+     - 1
+   * - CLOSE
+     - 1
+     - 0
+     - 0
+   * - IDLE, hold
+     - N_PRE
+     - 1
+     - 0
+
+An event that follows a trip held high starts every N_DUMP + N_PRE + 2 clocks (16 clocks, 320 ns). pre falls on the third clock edge after a trip edge, 40 to 60 ns after it. The counter adds one in the clock in which pre falls. At 4095 it holds, the next event sets ovf, and removals go on, so the front end stays in range after saturation.
+
+Special cases
+~~~~~~~~~~~~~
+
+A low rst_n clears reset_sync at once. That holds every other register in reset, so pre goes high, dump low, rst high, and the counter and ovf clear without a clock. Two clocks after rst_n rises the sequencer leaves reset. rst is the inverted output of the second reset flop, so it has no glitch.
+
+The en pin is ANDed with trip in front of the synchroniser. A late or early en therefore reaches the state machine only through two flops, and it cannot leave state and pre disagreeing. An event in progress when en falls runs to its end, and none starts while en is low.
+
+pre and rst come from flops with an inverter behind them, because the kit has no flop with an asynchronous set outside its scan cells. An inverter on a single flop output cannot glitch.
+
+Clock gating
+~~~~~~~~~~~~
+
+The counter and ovf are clocked through a latch and an AND gate that pass only the clock edge on which an event starts. The latch is transparent while clk is low, and start changes only after the rising edge, so the gated clock has no runt pulse. Without the gate the netlist drew 37 uW at tt, over the 30 uW budget.
+
+Build
+-----
+
+``make -C rtl`` builds the first two targets below.
+
+.. list-table:: Targets
+   :header-rows: 1
+
+   * - Target
+     - Output
+     - Contents
+   * - vvp
+     - build/rtl/sequencer.vvp
+     - Icarus image for ``d_cosim`` (``simulation="ivlng"``)
+   * - synth
+     - build/synth/sequencer.v, build/synth/sequencer.spice
+     - Yosys netlist on the typical Liberty, and the subcircuit ``sequencer_gates`` of kit cells with dvdd and dvss first
+   * - test
+     - build/rtl/sequencer_tb.log
+     - self-checking testbench ``rtl/sequencer_tb.sv``, which prints ``N passed, N failed``
+
+The synthesis script is ``rtl/synth.tcl``. Yosys's ``write_spice`` knows no supply pins, so the script reads blackbox modules in the kit's pin order without VDD and VSS, and then appends dvdd and dvss to every instance. This relies on every cell in ``sg13g2_stdcell.spice`` having its supplies last.
+
+The synthesised netlist holds 87 cells (1818 um2), of which 25 are sg13g2_dfrbpq_1 flops and one is the sg13g2_dlhq_1 latch of the clock gate.
+
+Co-simulation wrapper
+---------------------
+
+``ip/sequencer_cosim.sp`` holds the subcircuit ``sequencer_cosim``. Each input passes an sg13g2_buf_1 and an adc_bridge with its threshold at dvdd/2. Each output passes a dac_bridge with levels 0 and dvdd and 100 ps edges, and then an sg13g2_buf_1 that drives the port. The ``d_cosim`` delay is 100 ps and the adc_bridge delays are 1 ps, because XSPICE defaults them to 1 ns.
+
+The Icarus shim of ``d_cosim`` lists the inputs of the top module in declaration order and then its outputs. A bus is given most significant bit first, so count11 comes before count0. The bench confirms this, since count0 toggles at every event.
+
+The model line reads ``$ROOT/build/rtl/sequencer.vvp``. signoff replaces ``$ROOT`` and links the image into the run folder. A hand run needs the path written out.
+
+Note that the Icarus outputs stay unknown until the first input edge, and the dac_bridge drives them at dvdd/2 until then. The phases inputs therefore sit at mid-level for the first nanosecond of a run, which draws a short crowbar current in the shifters. The bench measurements start at 150 ns.
+
+Phases
+------
+
+``ip/phases.sp`` contains ``phases`` and its helper subcircuits ``phases_shift``, ``phases_nor`` and ``phases_inv``.
+
+Each input drives a minimum lv inverter on dvdd, and the input and its complement drive the two 4u/0.45u hv nmos pull-downs of a cross-coupled pair. The pair's pmos are 0.5u/1u, so 1.08 V of gate drive wins against them at ss, -20 C and avdd 3.6 V. Two hv inverters follow (1u/0.45u nmos, 2u/0.4u pmos). The first gives X_hb and the second X_h, so X_hb leads X_h by one inverter.
+
+For pre and dump the first stage is a NOR instead of an inverter. The pre NOR takes the shifted complement of pre and the final dump_h, and the dump NOR takes the shifted complement of dump and the final pre_h. A phase can therefore rise only after the other has fallen below the NOR threshold, and both of its outputs move after both of the other's. The feedback nmos of the NOR is twice the input nmos to pull that threshold down.
+
+No current flows in any static state. The avdd current in a static state is below 2 nA at ff, 85 C.
+
+Results
+-------
+
+The phases block was run by hand with 30 fF on every output. Its pre and dump inputs had one clock of gap, then a forced overlap of 10 ns at one end and 5 ns at the other, then both switching at the same instant. The overlap column is the highest level at which both switches are driven on at once, taking each switch drive as the larger of X_h and avdd minus X_hb.
+
+.. list-table:: Phases, hand runs
+   :header-rows: 1
+
+   * - Process
+     - avdd (V)
+     - dvdd (V)
+     - Temp (C)
+     - dump to dump_h rise (ns)
+     - pre to pre_h fall (ns)
+     - dump_h 10 to 90 % (ns)
+     - gap under overlap (ns)
+     - overlap (V)
+     - avdd static current
+   * - tt
+     - 3.3
+     - 1.2
+     - 27
+     - 0.63
+     - 1.18
+     - 0.32
+     - 0.53
+     - 0.20
+     - 11 pA
+   * - ss
+     - 3.6
+     - 1.08
+     - -20
+     - 0.88
+     - 1.33
+     - 0.35
+     - 0.55
+     - 0.18
+     - 0.2 pA
+   * - ss
+     - 3.0
+     - 1.08
+     - -20
+     - 0.86
+     - 1.44
+     - 0.39
+     - 0.62
+     - 0.13
+     - 0.1 pA
+   * - ss
+     - 3.0
+     - 1.08
+     - 85
+     - 0.99
+     - 1.78
+     - 0.47
+     - 0.74
+     - 0.17
+     - 64 pA
+   * - ff
+     - 3.6
+     - 1.32
+     - 85
+     - 0.55
+     - 1.08
+     - 0.29
+     - 0.48
+     - 0.27
+     - 1.7 nA
+   * - ff
+     - 3.0
+     - 1.32
+     - 85
+     - 0.61
+     - 1.27
+     - 0.33
+     - 0.56
+     - 0.21
+     - 1.3 nA
+
+At ss, -20 C and avdd 3.6 V the shifter still switches at dvdd 0.9 V with 10 ns of delay and fails at 0.8 V. With the NOR feedback removed, the same forced overlap drives both switches fully on (3.3 V at tt), which shows that the overlap column measures what it should.
+
+The synthesised netlist was simulated as transistors by hand at tt (1.2 V, 27 C) for 2.1 us, with a trip every 400 ns. It drew 20.8 uW on average and 14.3 uW while idle, and gave a dump of 160 ns with 20 ns from pre falling to dump rising. The testbench also passes 25 of 25 checks on ``build/synth/sequencer.v`` with the kit's Verilog models, whose specify blocks Icarus cannot read and were removed for that run.
+
+Sequence bench
+~~~~~~~~~~~~~~
+
+``benches/sequence.sp`` runs ``sequencer_cosim`` and ``phases`` for 2.1 us from a 50 MHz clock with 0.5 ns edges through 50 ohm. rst_n rises at 100 ns. Five trips of 80 ns come through 1 kohm. The second falls inside an event and the fourth while en is low, so three events are expected. Trim is code 16. The switch drives are loaded with 20 to 40 fF and the count pins with 5 fF.
+
+.. list-table:: Sequence bench, signoff sim
+   :header-rows: 1
+
+   * - Corner
+     - dump_ns
+     - gap_ns
+     - gap2_ns
+     - events
+   * - tt
+     - 160.52
+     - 19.48
+     - 19.48
+     - 3
+   * - ss_cold, avdd 3.6 V
+     - 160.37
+     - 19.63
+     - 19.63
+     - 3
+   * - ff_hot
+     - 160.53
+     - 19.48
+     - 19.47
+     - 3
+
+Design notes
+------------
+
+**Unsynchronised enable.** The first cut used en directly in the start condition. An en edge near the clock could set state but not pre, which leads to dump closing while precharge is still closed. en now enters the trip synchroniser.
+
+**Logic power.** The first netlist had 28 flops on the free-running clock and drew 37.0 uW at tt (31.1 uW idle). The counter clock is now gated, rst is taken from the reset flop and en shares the trip synchroniser. The result is 20.8 uW with a trip every 400 ns and 14.3 uW idle.
+
+**Yosys SPICE output.** ``write_spice`` wrote the top module without a ``.subckt`` line while it carried the top attribute, and it named bus bits ``count.N``. The script clears the attribute before writing and renames the nets.
+
+**Unknown test in Icarus.** Icarus 13 returned 1 from ``$isunknown`` on a concatenation of known outputs. The testbench tests a named 16-bit vector of the outputs instead.
+
+**Stuck testbench.** A counter that never reaches 4095 left the saturation test waiting forever. A watchdog now fails the run after 3 ms of simulated time.
+
+**Duplicate helper cells.** signoff drops the bench's copy of ``phases`` but not of its helper subcircuits, so ngspice warns that they are defined twice and keeps the first copy. Both copies come from the same file.

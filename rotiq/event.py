@@ -1,0 +1,109 @@
+"""Transistor runs of the whole channel around removal events, for the packet, trim and channel benches."""
+
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import spice, waveform
+
+DECK = "benches/event.sp"
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+SUBCIRCUITS = ("ip/frontend.sp", "ip/channel.sp", "ip/sequencer_cosim.sp")
+CLOCK = 20e-9
+RESET = 200e-9
+OUT_FAST = "v(xchannel.xfrontend.out_fast)"
+THRESHOLD = "v(xchannel.xfrontend.vth)"
+COUNT = [f"v(count{bit})" for bit in range(12)]
+
+# the packet window closes this long after dump opens, once the dump switch's charge has settled
+AFTER_DUMP = 100e-9
+
+
+class EventError(RuntimeError):
+    pass
+
+
+@dataclass
+class Run:
+    """One transient of the channel: its waveforms and the times of its events."""
+
+    name: str
+    current: float
+    table: dict
+    dvdd: float
+    starts: np.ndarray = field(default=None)
+    dump_opens: np.ndarray = field(default=None)
+
+    def __post_init__(self):
+        time, half = self.table["time"], self.dvdd / 2
+        self.starts = waveform.crossings(time, self.table["v(xchannel.pre)"], half, "fall")
+        closes = waveform.crossings(time, self.table["v(xchannel.dump)"], half, "rise")
+        self.dump_opens = waveform.crossings(time, self.table["v(xchannel.dump)"], half, "fall")
+        if len(self.dump_opens) < len(closes):
+            closes = closes[:len(self.dump_opens)]
+        self.starts = self.starts[self.starts > RESET]
+
+    @property
+    def time(self):
+        return self.table["time"]
+
+    @property
+    def out_fast(self):
+        return self.table[OUT_FAST]
+
+    def reset_opens(self):
+        found = waveform.crossings(self.time, self.table["v(xchannel.rst)"], self.dvdd / 2, "fall")
+        if found.size == 0:
+            raise EventError(f"{self.name}: the integrator reset never opened")
+        return float(found[0])
+
+    def packet(self, index, capacitance):
+        """Charge of event index (0 is the first after reset), from the output step and the sensor charge."""
+        if index >= len(self.dump_opens):
+            raise EventError(f"{self.name}: event {index + 1} never finished ({len(self.dump_opens)} did)")
+        start = self.starts[self.starts < self.dump_opens[index]][-1]
+        stop = self.dump_opens[index] + AFTER_DUMP
+        return waveform.packet(self.time, self.out_fast, self.current, capacitance, start - 2e-9, stop)
+
+    def ramp_capacitance(self):
+        """I / |dV/dt| of the ramp from reset to the first event."""
+        opens = self.reset_opens()
+        if self.starts.size == 0:
+            raise EventError(f"{self.name}: no event, so there is no ramp to the threshold")
+        return waveform.ramp_capacitance(self.time, self.out_fast, self.current, opens + 100e-9, self.starts[0] - 60e-9)
+
+    def count(self, when):
+        bits = [waveform.value_at(self.time, self.table[name], when) > self.dvdd / 2 for name in COUNT]
+        return sum(int(bit) << position for position, bit in enumerate(bits))
+
+
+def trim_bits(code):
+    if not 0 <= code <= 31:
+        raise EventError(f"trim code {code} is outside 0 to 31")
+    return {f"trim{bit}": (code >> bit) & 1 for bit in range(5)}
+
+
+def deck(folder, parameters):
+    """The event deck with the signoff header and cells, the channel's levels and these parameter values."""
+    header, netlist, _ = spice.environment()
+    parts = [f"* rotiq event run at {spice.corner()}", f".include {header}", f".include {netlist}", f".include {STDCELLS}"]
+    parts += [spice.project_file(name, folder) for name in SUBCIRCUITS]
+    body = spice.project_file(DECK, folder).split("\n")
+    body = [line for line in body[1:] if not re.match(r"\s*\.include\b|\s*\.end\s*$", line, re.IGNORECASE)]
+    parts.append("\n".join(body))
+    # the corner's own parameters must win over the deck's defaults
+    parts += [line for line in header.read_text().split("\n") if line.lower().startswith(".param")]
+    parts.append(" ".join([".param"] + [f"{name}={value:.9g}" for name, value in parameters.items()]))
+    parts.append(".end")
+    return "\n".join(parts) + "\n"
+
+
+def simulate(folder, name, current, code, stop, dvdd, **parameters):
+    values = {"i_sense": current, "t_stop": stop, **trim_bits(code), **parameters}
+    spice.run(deck(folder, values), folder, name)
+    table = spice.read_table(folder / "event.txt")
+    (folder / "event.txt").rename(folder / f"{name}.txt")
+    return Run(name, current, table, dvdd)
