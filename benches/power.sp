@@ -15,6 +15,8 @@ csense in 0 1p
 * clock and controls through source impedances
 vclock clock_source 0 pulse(0 {dvdd} 5n 0.5n 0.5n 9.5n 20n)
 rclock clock_source clk 50
+* clock line wire estimate; without it the step control fails on clk
+cclock clk 0 10f
 vreset reset_source 0 pwl(0 0 300n 0 302n {dvdd})
 rreset reset_source rst_n 1k
 venable enable_source 0 {dvdd}
