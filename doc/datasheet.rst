@@ -11,7 +11,8 @@ The precharge level ``vpre`` and the comparator threshold ``vth`` both follow th
 followers. When the input node drifts with current, both move with it, so the packet does not depend on the
 current.
 
-Figures below come from ``signoff run signoff/rotiq.toml`` (``make test``) on the schematic netlists with
+Figures below come from ``signoff run signoff/rotiq.toml`` (``make test`` on a clean clone of this revision
+before this text was written) on the schematic netlists with
 junction areas and estimated wire loads, with the sequencer in ``d_cosim``. No block is drawn yet, so no
 figure is from an extracted layout. The plots were made from that run by ``python3 -m rotiq.plots``.
 
@@ -91,10 +92,10 @@ Performance
      - 6.8
    * - Phase margin, lowest of idle, dump and reset (deg)
      - 60 min
+     - 74.1
+     - 74.6
      - 74.7
-     - 75.3
-     - 75.3
-     - 74.5
+     - 73.9
    * - Bias start-up after a 1 us ramp (us)
      - 10
      - 1.44

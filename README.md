@@ -39,7 +39,7 @@ Rows not met or not built are listed in `signoff/pending`.
 | Packet flatness, 10 nA to 1 uA, after trim | 1 % (0.5 % at tt) | 0.025 % | ss_hot | met, schematic |
 | Flatness with sustained 2 uA (stretch) | 1 % | 7.1 % | tt | missed, stretch |
 | Packet after trim (model) | 495 to 505 fC | | | model not built |
-| Phase margin, idle, dump and reset | 60 deg min | 74.5 deg | ff_hot | met, schematic |
+| Phase margin, idle, dump and reset | 60 deg min | 73.9 deg | ff_hot | met, schematic |
 | Bias start-up after a 1 us ramp | 10 us | 1.56 us | ss_hot | met, schematic |
 | Removal settling to 0.1 % | 200 ns | 45.6 ns | ss_cold | met, schematic |
 | Noise, 10 us CDS window (.noise estimate) | 450 e rms | 1359 e rms | ss_hot | missed, pending |
@@ -49,8 +49,8 @@ Rows not met or not built are listed in `signoff/pending`.
 | Model against transistors | 1 % | | | model not built |
 | Logic bench and reset test, flow slack and DRC | 0 | | | not built |
 
-The figures are from `signoff run signoff/rotiq.toml` (`make test`) made before this revision landed, on the
-schematic netlists. [doc/datasheet.rst](doc/datasheet.rst) has them at every corner.
+The figures are from `make test` on a clean clone of this revision before its documentation was written
+(signoff wall time 1605 s on 8 cores), on the schematic netlists. [doc/datasheet.rst](doc/datasheet.rst) has them at every corner.
 
 ## Use
 
