@@ -40,10 +40,7 @@ class Run:
     def __post_init__(self):
         time, half = self.table["time"], self.dvdd / 2
         self.starts = waveform.crossings(time, self.table["v(xchannel.pre)"], half, "fall")
-        closes = waveform.crossings(time, self.table["v(xchannel.dump)"], half, "rise")
         self.dump_opens = waveform.crossings(time, self.table["v(xchannel.dump)"], half, "fall")
-        if len(self.dump_opens) < len(closes):
-            closes = closes[:len(self.dump_opens)]
         self.starts = self.starts[self.starts > RESET]
 
     @property
