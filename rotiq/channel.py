@@ -23,7 +23,7 @@ def main():
         _, _, folder = spice.environment()
         dvdd = trim.dvdd()
         # trimmed at its own 1 uA, where the calibration event is the one at code 16
-        calibration, first = trim.calibrate(folder, dvdd)
+        calibration, first = event.calibrate(folder, dvdd, trim.MIDDLE)
         code, before = trim.search(folder, dvdd, calibration, CURRENT, first)
         stop = START + DURATION + IDLE
         run = event.simulate(folder, "channel", CURRENT, code, stop, dvdd, t_on=START, t_off=START + DURATION)

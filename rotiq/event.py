@@ -20,6 +20,14 @@ COUNT = [f"v(count{bit})" for bit in range(12)]
 
 # the packet window closes this long after dump opens, once the dump switch's charge has settled
 AFTER_DUMP = 100e-9
+EVENT_LENGTH = 19 * CLOCK
+
+# event placement
+CALIBRATION_CURRENT = 1e-6
+SETTLE = 100e-9
+MARGIN_VOLTS = 10e-3
+X_RAY_AT = 350e-9
+X_RAY_WIDTH = 60e-9
 
 
 class EventError(RuntimeError):
@@ -104,3 +112,60 @@ def simulate(folder, name, current, code, stop, dvdd, **parameters):
     table = spice.read_table(folder / "event.txt")
     (folder / "event.txt").rename(folder / f"{name}.txt")
     return Run(name, current, table, dvdd)
+
+
+@dataclass
+class Calibration:
+    """What a 1 uA run from reset tells of the channel at this corner."""
+
+    capacitance: float
+    open_time: float
+    open_level: float
+    threshold: float
+    reset_resistance: float
+
+
+def calibrate(folder, dvdd, code):
+    current = CALIBRATION_CURRENT
+    stop = RESET + 1.3e-6
+    run = simulate(folder, "calibration", current, code, stop, dvdd)
+    capacitance = run.ramp_capacitance()
+    opens = run.reset_opens()
+    start = opens + 100e-9
+    level = waveform.value_at(run.time, run.out_fast, start) + current * (start - opens) / capacitance
+    trips = waveform.crossings(run.time, run.table["v(xchannel.trip)"], dvdd / 2, "rise")
+    trips = trips[trips > opens]
+    if trips.size == 0:
+        raise EventError("the comparator never tripped in the 1 uA calibration run")
+    threshold = waveform.value_at(run.time, run.table[THRESHOLD], trips[0])
+    # the sensor current flows through the closed reset switch, so the start level depends on the current
+    during = opens - 10e-9
+    drop = waveform.value_at(run.time, run.table["v(in)"], during) - waveform.value_at(run.time, run.out_fast, during)
+    return Calibration(capacitance, opens, level, threshold, drop / current), run
+
+
+def one_event(folder, name, current, code, calibration, dvdd):
+    """A held current started just below the threshold by an x-ray pulse; returns the run."""
+    level = (calibration.open_level + (CALIBRATION_CURRENT - current) * calibration.reset_resistance
+             - current * (X_RAY_AT + X_RAY_WIDTH / 2 - calibration.open_time) / calibration.capacitance)
+    margin = MARGIN_VOLTS * calibration.capacitance + current * SETTLE
+    charge = calibration.capacitance * (level - calibration.threshold) - margin
+    if charge < 0:
+        raise EventError(f"{name}: the held current alone reaches the threshold before the x-ray pulse")
+    wait = margin / current
+    # half as much again as the expected wait, for the error of the predicted start level
+    stop = X_RAY_AT + X_RAY_WIDTH + 1.5 * wait + EVENT_LENGTH + AFTER_DUMP + 100e-9
+    run = simulate(folder, name, current, code, stop, dvdd, q_xray=charge, t_xray=X_RAY_AT, x_width=X_RAY_WIDTH)
+    after = run.starts[run.starts > X_RAY_AT]
+    if after.size == 0:
+        raise EventError(f"{name}: no event after the x-ray pulse")
+    if after[0] < X_RAY_AT + X_RAY_WIDTH + 50e-9:
+        raise EventError(f"{name}: the event started {(after[0] - X_RAY_AT) * 1e9:.0f} ns into the pulse, before the loop settled")
+    return run
+
+
+def event_at(folder, name, current, code, calibration, dvdd):
+    """One event at this current: from reset at the calibration current and above, else after an x-ray."""
+    if current >= CALIBRATION_CURRENT:
+        return simulate(folder, name, current, code, RESET + 1.3e-6, dvdd)
+    return one_event(folder, name, current, code, calibration, dvdd)

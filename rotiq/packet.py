@@ -23,13 +23,13 @@ def held_currents(folder, dvdd, calibration, code):
             stop = event.RESET + 1.3e-6
             runs[current] = event.simulate(folder, f"held_{label(current)}", current, code, stop, dvdd)
         else:
-            runs[current] = trim.one_event(folder, f"held_{label(current)}", current, code, calibration, dvdd)
+            runs[current] = event.one_event(folder, f"held_{label(current)}", current, code, calibration, dvdd)
     capacitance = runs[CURRENTS[-1]].ramp_capacitance()
     return {current: run.packet(0, capacitance) for current, run in runs.items()}, capacitance
 
 
 def sustained(folder, dvdd, code, capacitance):
-    stop = event.RESET + 300e-9 + (max(SUSTAINED_EVENTS) + 1) * trim.EVENT_LENGTH + 200e-9
+    stop = event.RESET + 300e-9 + (max(SUSTAINED_EVENTS) + 1) * event.EVENT_LENGTH + 200e-9
     run = event.simulate(folder, f"sustained_{label(SUSTAINED)}", SUSTAINED, code, stop, dvdd)
     return [run.packet(index, capacitance) for index in SUSTAINED_EVENTS], run
 
@@ -38,7 +38,7 @@ def main():
     try:
         _, _, folder = spice.environment()
         dvdd = trim.dvdd()
-        calibration, _ = trim.calibrate(folder, dvdd)
+        calibration, _ = event.calibrate(folder, dvdd, trim.MIDDLE)
         code, before = trim.search(folder, dvdd, calibration)
         packets, capacitance = held_currents(folder, dvdd, calibration, code)
         after = float(np.mean(list(packets.values())))
