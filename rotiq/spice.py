@@ -60,14 +60,14 @@ def project_file(name, folder):
     return text.replace("$ROOT", str(ROOT))
 
 
-def run(deck, folder, name):
+def run(deck, folder, name, environment=None):
     """Run one deck in folder and return its log. Any error line, or a non-zero exit, raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
+                          stdin=subprocess.DEVNULL, env=environment)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     found = ERROR.search(log)
