@@ -28,9 +28,11 @@ cout out 0 50f
 .tran 1n 1u
 .meas tran v_in find v(in) at=1u
 .meas tran v_ls find par('v(in)-v(xfrontend.vpre)') at=1u
-.meas tran drop_v find par('v(xfrontend.xreplica.sp)-v(xfrontend.vpre)') at=1u
-.meas tran vgs_p find par('v(in)-v(xfrontend.xreplica.sp)') at=1u
-.meas tran vth_shift find par('v(in)-v(xfrontend.vth)') at=1u
 .meas tran v_pre find v(xfrontend.vpre) at=1u
+.meas tran vgs_in find par('v(in)-v(xfrontend.xreplica.shift_a)') at=1u
+.meas tran vsg_p find par('v(xfrontend.xreplica.shift_b)-v(xfrontend.xreplica.shift_a)') at=1u
+.meas tran drop_v find par('v(xfrontend.xreplica.shift_b)-v(xfrontend.xreplica.held)') at=1u
+.meas tran vgs_out find par('v(xfrontend.xreplica.held)-v(xfrontend.vpre)') at=1u
+.meas tran vth_shift find par('v(in)-v(xfrontend.vth)') at=1u
 
 .end

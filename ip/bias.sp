@@ -1,48 +1,48 @@
 .subckt bias avdd avss vref ib_int ib_cmp ib_gm ib_flat
 
 * beta multiplier
-xpa pa vp avdd avdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u $ vsg near 0.8 V at 2.5 uA
+xpa pa vp avdd avdd sg13_hv_pmos w=20u l=4u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ vsg near 0.8 V at 2.5 uA
 xpac vn vpc pa avdd sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u $ low vdsat cascode
-xm1 vn vn avss avss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.7u pd=8.7u $ moderate inversion at 2.5 uA
-xpb pb vp avdd avdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u $ matches xpa
+xm1 vn vn avss avss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ moderate inversion at 2.5 uA
+xpb pb vp avdd avdd sg13_hv_pmos w=20u l=4u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ matches xpa
 xpbc vp vpc pb avdd sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u $ matches xpac
-xm2 vpc vn ns avss sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.7u pd=32.7u $ four times xm1
+xm2 vpc vn ns avss sg13_hv_nmos w=32u l=4u as=10.9p ad=10.9p ps=64.68u pd=64.68u $ four times xm1
 xrs ns avss avss rppd w=1u l=133u $ sets 2.5 uA per branch
 xrc vp vpc avss rppd w=0.5u l=190u $ 0.25 V of cascode headroom
 
 * start-up
 * the pull-up gate sits on the vref branch, so the leg is strong only while the bias is off.
 xsu1 sx raw avdd avdd sg13_hv_pmos w=0.4u l=50u as=0.14p ad=0.14p ps=1.5u pd=1.5u $ weak, under 0.1 uA when running
-xsu2 sx vn avss avss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.7u pd=8.7u $ outruns xsu1 by two decades
+xsu2 sx vn avss avss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ outruns xsu1 by two decades
 xsu3 vp sx avss avss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.7u pd=2.7u $ pulls the mirror gates low
 
 * constant-gm outputs
-xoi oi vp avdd avdd sg13_hv_pmos w=40u l=2u as=13.6p ad=13.6p ps=80.7u pd=80.7u $ four units, 10 uA
+xoi oi vp avdd avdd sg13_hv_pmos w=80u l=4u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ four units, 10 uA
 xoic ib_int vpc oi avdd sg13_hv_pmos w=40u l=1u as=13.6p ad=13.6p ps=80.7u pd=80.7u
-xoc oc vp avdd avdd sg13_hv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.7u pd=40.7u $ two units, 5 uA
+xoc oc vp avdd avdd sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ two units, 5 uA
 xocc ib_cmp vpc oc avdd sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.7u pd=40.7u
-xog og vp avdd avdd sg13_hv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.7u pd=40.7u $ two units, 5 uA
+xog og vp avdd avdd sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ two units, 5 uA
 xogc ib_gm vpc og avdd sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.7u pd=40.7u
 
 * vgs over r
-xpf pf vp avdd avdd sg13_hv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.7u pd=10.7u $ half unit feeds xmf1
+xpf pf vp avdd avdd sg13_hv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ half unit feeds xmf1
 xpfc fb vpc pf avdd sg13_hv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.7u pd=10.7u
-xmf1 fb fa avss avss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.7u pd=8.7u $ its vgs sits across xrf
+xmf1 fb fa avss avss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ its vgs sits across xrf
 xmf2 vqc fb fa avss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.7u pd=8.7u
 xrf fa avss avss rppd w=0.5u l=845u $ 1.5 uA, weight of the falling part
 
 * flat sum
-xmg vqc vn avss avss sg13_hv_nmos w=1.33u l=2u as=0.45p ad=0.45p ps=3.3u pd=3.3u $ 0.8 uA, weight of the rising part
-xpq pq vq avdd avdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xmg vqc vn avss avss sg13_hv_nmos w=2.66u l=4u as=0.904p ad=0.904p ps=6u pd=6u $ 0.8 uA, weight of the rising part
+xpq pq vq avdd avdd sg13_hv_pmos w=20u l=4u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xpqc vq vqc pq avdd sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 xrq vq vqc avss rppd w=0.5u l=190u $ cascode headroom as xrc
-xof of vq avdd avdd sg13_hv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.7u pd=40.7u $ twice the sum, 5 uA
+xof of vq avdd avdd sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ twice the sum, 5 uA
 xofc ib_flat vqc of avdd sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.7u pd=40.7u
 
 * reference
-xpv pv vq avdd avdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xpv pv vq avdd avdd sg13_hv_pmos w=20u l=4u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xpvc raw vqc pv avdd sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xrv raw avss avss rppd w=0.5u l=1631u $ 2.1 V from the flat current
+xrv raw avss avss rppd w=0.5u l=1725u $ 2.1 V from the flat current
 
 * filter
 * the filter device takes the gate voltage of a replica 1000 times stronger, so it sits in deep

@@ -55,7 +55,7 @@ xbuffer_p_load drive buffer_p_mirror avss avss sg13_hv_nmos w=2u l=4u as=0.68p a
 
 * readout filter
 xreadout_r drive out avss rppd w=0.5u l=96u $ 50 kohm, 200 ns with the capacitor
-xreadout_c out avss cap_cmim w=51.5u l=51.5u $ 4 pF, sets kT/C of the residual
+xreadout_c out avss cap_cmim w=72.8u l=72.8u $ 8 pF, sets kT/C of the residual
 
 * wire estimates
 cwire_in in avss 5f
