@@ -25,7 +25,19 @@ def held_currents(folder, dvdd, calibration, code):
         else:
             runs[current] = event.one_event(folder, f"held_{label(current)}", current, code, calibration, dvdd)
     capacitance = runs[CURRENTS[-1]].ramp_capacitance()
-    return {current: run.packet(0, capacitance) for current, run in runs.items()}, capacitance
+    return {current: run.packet(0, capacitance) for current, run in runs.items()}, capacitance, list(runs.values())
+
+
+def out_fast_peak(runs):
+    """Highest out_fast after the reset opens, over the runs."""
+    if not runs:
+        raise event.EventError("no runs to take the out_fast peak from")
+    peaks = []
+    for run in runs:
+        opens = run.reset_opens()
+        first = waveform.value_at(run.time, run.out_fast, opens)
+        peaks.append(float(np.max(run.out_fast[run.time > opens], initial=first)))
+    return max(peaks)
 
 
 def sustained(folder, dvdd, code, capacitance):
@@ -40,9 +52,10 @@ def main():
         dvdd = trim.dvdd()
         calibration, _ = event.calibrate(folder, dvdd, trim.MIDDLE)
         code, before = trim.search(folder, dvdd, calibration)
-        packets, capacitance = held_currents(folder, dvdd, calibration, code)
+        packets, capacitance, runs = held_currents(folder, dvdd, calibration, code)
         after = float(np.mean(list(packets.values())))
         flatness = waveform.flatness_pct(list(packets.values()))
+        peak = out_fast_peak(runs)
     except (trim.TrimError, event.EventError, spice.SimulationError, waveform.MeasurementError) as error:
         sys.exit(f"packet bench failed: {error}")
 
@@ -54,6 +67,7 @@ def main():
     for current, value in packets.items():
         print(f"q_{label(current)}_fc = {value * 1e15:.4f}")
     print(f"flatness_pct = {flatness:.4f}")
+    print(f"out_fast_peak_v = {peak:.4f}")
 
     # the 2 uA point is a stretch row; a run that cannot hold the events is reported, not fatal
     try:

@@ -134,6 +134,48 @@ amplifier itself gives 174 e, the readout kT/C 142 e, the bias and ``vref`` 118 
 integrator and its buffer therefore give about 195 e against a budget of 130 e. The input pair and the PMOS sources carry most of it, in equal parts thermal and 1/f noise.
 In the hand runs no noise generator was negative or undefined, including the closed precharge and trim switches.
 
+Output headroom
+~~~~~~~~~~~~~~~
+
+The headroom sweep runs the integrator with the bias block and the reset open. A 1e12 H inductor in series with
+a source from ``in`` sets ``out_fast`` at DC, in 20 mV steps from 0.2 V. The DC gain is
+``v(out_fast) / (v(vref) - v(in))`` at 10 Hz, where the inductor is open and the gain has reached its
+low-frequency value. The buffer error is ``out`` minus ``out_fast`` at the operating point. The sweep ends where
+``in`` has moved 10 mV from its level in mid-range, because there the loop no longer holds the input node, and
+the highest ``out_fast`` before that point is given as the top of the range. On this circuit the ngspice
+operating point sometimes falls back to a transient, which leaves the inductor unsettled and the point off its
+DC value. Such a point is rerun up to 2 mV to either side, and the sweep fails if one below the top stays off.
+
+The figures are from ``make headroom`` on the schematic netlists, at AVDD 3.0 V and DVDD 1.08 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, rppd and MIM wcs, -20 C
+     - ff, rppd and MIM bcs, 85 C
+   * - ``vref`` (V)
+     - 2.101
+     - 2.038
+   * - gain above 69 dB (V of ``out_fast``)
+     - 0.510 to 2.396
+     - 0.715 to 2.125
+   * - buffer error within 3.5 mV (V)
+     - 0.511 to 2.290
+     - 0.882 to 2.222
+   * - both (V)
+     - 0.511 to 2.290
+     - 0.882 to 2.125
+   * - top of the range (V)
+     - 2.772
+     - 2.650
+
+At ss and cold both limits hold from 0.51 to 2.29 V, and the buffer error sets the top. At ff and hot the
+range is narrower than the 0.85 to 2.2 V of the hand runs above. There the buffer error sets the bottom at
+0.88 V and the gain sets the top at 2.13 V, 0.09 V above ``vref``. A removal that starts at the threshold ends
+about one packet step above it, near the reset level, so the peak of ``out_fast`` after a removal has little
+room at this crossing.
+
 Open items
 ----------
 
