@@ -7,6 +7,7 @@ rotiq channel event bench
 .param vdd=3.3 dvdd=1.2
 .param i_sense=100n t_on=1n t_off=1 q_xray=0 t_xray=500n x_width=60n t_reset=200n t_stop=2u
 .param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
+.param t_en_low=1 t_en_high=2
 
 * supplies
 vavdd avdd 0 {vdd}
@@ -22,7 +23,8 @@ vclock clock_source 0 pulse(0 {dvdd} 5n 0.5n 0.5n 9.5n 20n)
 rclock clock_source clk 50
 vreset reset_source 0 pwl(0 0 {t_reset} 0 {t_reset+2n} {dvdd})
 rreset reset_source rst_n 1k
-venable enable_source 0 {dvdd}
+* en is low from t_en_low to t_en_high, which by default lie after every run
+venable enable_source 0 pwl(0 {dvdd} {t_en_low} {dvdd} {t_en_low+2n} 0 {t_en_high} 0 {t_en_high+2n} {dvdd})
 renable enable_source en 1k
 
 * trim code

@@ -68,6 +68,8 @@ set wr_singlescale
 op
 let out_fast_op = v(out_fast)
 print out_fast_op
+let v_ls_op = v(in)-v(vpre)
+print v_ls_op
 
 * effective feedback capacitance from the flat part of the gain
 ac lin 1 10k 10k

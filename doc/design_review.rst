@@ -166,3 +166,85 @@ Second review
        fixed yet.
      - Replica hand runs at the crossings with passives opposed, recorded in the replica design note. On the
        pending list.
+
+Review of the revision after the first cut
+------------------------------------------
+
+The revised plan (replica at low impedance, a larger packet swing, the noise budget, the trim reach over
+independent crossings, overload and the core bench) was reviewed again against the specification and the
+first cut's figures. Two cases were also found by simulating the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-21
+     - **The trim could not reach the level-shift tolerance.** With the MIM at its bcs corner and V_ls 3 %
+       low the packet needs +14.5 %, beyond the reach of a 0.85 % step centred on code 16.
+     - serious
+     - The step and the typical code are set from the measured spread over every crossing. The level
+       shift moves more than the planned 3 % (see the replica note), so the unit is 4.2 fF, about 1.4 % of
+       the packet, with the typical packet at code 14. The reach is then wider than the "about +-12 %" of the
+       specification, because the MIM moves +-10 % on its own and the level shift up to +-9 %.
+     - ``trim_reach`` row (``trim_reach.margin_lsb`` at least 1 over every crossing of MOS, rppd, MIM,
+       temperature and AVDD), with ``trim_reach.spread_pct`` and the level shift printed. The model's
+       ``packet_trimmed`` row is not built yet.
+   * - DR-22
+     - **A higher input node pushes out_fast above its measured range at AVDD 3.0 V.**
+     - serious
+     - The swing comes from a lower vpre (about 0.3 V), and vref stays near 2.1 V. The settle bench sizes its
+       x-ray as C_f,eff times (vref - vth), so that the removal starts at the threshold.
+     - ``make headroom`` (DC gain and buffer error against out_fast at ss_cold and at ff with rppd and MIM
+       bcs, 85 C, AVDD 3.0 V, recorded in the integrator note); ``out_fast_peak_v`` printed by the packet and
+       settle benches.
+   * - DR-23
+     - The removal term alone is about 316 e at cap wcs, so an amplifier term of 284 e leaves no margin.
+     - minor
+     - The readout capacitor is 8 pF, and the bias core is larger, which takes its flicker noise out of vref.
+     - ``noise`` row with ``noise.amplifier_e``, ``noise.removal_e`` and ``noise.replica_e`` printed.
+   * - DR-24
+     - An LSB unit near the MIM's minimum width carries a perimeter term that does not follow the MIM
+       corner.
+     - minor
+     - The unit is 1.62 um square, and the step is measured rather than computed from the drawn sizes.
+     - ``trim_reach`` bench (steps at both sides of the major carries), trim search with the measured step.
+   * - DR-25
+     - The CPU table left out the trim reach and core benches.
+     - minor
+     - Both are short runs of the core alone.
+     - ``.ci/run`` prints the signoff wall time.
+   * - DR-26
+     - A burst's room depends on where out_fast starts, and en low at 1 uA can lift the input node past
+       AVDD.
+     - minor
+     - Bursts start just above the threshold, and the loss is shown.
+     - ``make overload``, recorded in the channel note.
+   * - DR-27
+     - No binding row sees vpre recover at the sequencer's shortest spacing.
+     - minor
+     - The core bench prints the packet at 17 clocks beside its row.
+     - ``core`` bench (``core.shortest_change_pct``).
+   * - DR-28
+     - **Bursts that saturate the integrator read high.** The input node is no virtual ground during the
+       dumps, so the first packets of a 2 pC burst come out about 8 % small.
+     - serious
+     - None in this architecture. The burst range is measured and stated.
+     - ``make overload``, recorded in the channel note, and the README's burst range.
+   * - DR-29
+     - **The trim stepped unevenly at its major carries**, because an open unit floats and keeps part of its
+       charge, more for the small bits.
+     - serious
+     - Every trim unit has its own bottom-plate switch, so an open unit's leftover weight scales with the
+       bit weight. The steps at 7 to 8, 13 to 15 and 15 to 16 lie within 0.94 to 1.09 of the mean step at the
+       four sign-off corners.
+     - ``trim_reach`` bench (``trim_reach.step_ratio_min``, ``trim_reach.step_ratio_max``).
+   * - DR-30
+     - One trim at room temperature drifts over temperature.
+     - minor
+     - None needed, because the specification trims at each corner. The drift is stated.
+     - Datasheet drift figure (not written yet).

@@ -54,7 +54,7 @@ xbuffer_p_load_diode buffer_p_mirror buffer_p_mirror avss avss sg13_hv_nmos w=2u
 xbuffer_p_load drive buffer_p_mirror avss avss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to xbuffer_p_load_diode
 
 * readout filter
-xreadout_r drive out avss rppd w=0.5u l=96u $ 50 kohm, 200 ns with the capacitor
+xreadout_r drive out avss rppd w=0.5u l=192u $ 100 kohm, 800 ns with the capacitor
 xreadout_c out avss cap_cmim w=72.8u l=72.8u $ 8 pF, sets kT/C of the residual
 
 * wire estimates

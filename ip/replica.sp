@@ -17,7 +17,7 @@ xfollow_p avss shift_a shift_b shift_b sg13_hv_pmos w=16u l=2u ng=2 as=2.72p ad=
 * level-shift drop
 * the drop current is the gate-source voltage of a follower at its zero-temperature point over an
 * rppd resistor, so the drop is a resistor ratio times that voltage and carries no bias current noise
-xdrop shift_b held avss rppd w=0.5u l=336u
+xdrop shift_b held avss rppd w=0.5u l=405u
 xmultiply held middle avss rppd w=0.5u l=442u $ 5 uA
 xfollow_multiply avdd held middle avss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xsink_multiply middle ib_flat avss avss sg13_hv_nmos w=12u l=2u ng=2 as=2.04p ad=2.45p ps=16.1u pd=14.1u $ 15 uA, 10 uA in the follower
@@ -32,7 +32,4 @@ xdecouple vpre avss cap_cmim w=57u l=57u $ 5 pF, the plate's 500 fC moves it by 
 xfollow_th avdd in vth avss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xsink_th vth ib_gm avss avss sg13_hv_nmos w=6.4u l=2u as=2.18p ad=2.18p ps=13.48u pd=13.48u
 
-* wire estimates
-cwire_pre vpre avss 5f
-cwire_th vth avss 5f
 .ends replica

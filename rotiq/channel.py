@@ -7,8 +7,8 @@ from . import event, spice, trim, waveform
 CURRENT = 1e-6
 DURATION = 5e-6
 START = event.RESET + 500e-9
-# long enough for the last event to finish and the readout filter to settle
-IDLE = 1.2e-6
+# long enough for the last event to finish and the 800 ns readout filter to settle within 0.1 %
+IDLE = 4.4e-6
 
 
 def reconstruct(count, start_level, end_level, capacitance, packet=trim.TARGET):

@@ -34,6 +34,15 @@ class EventError(RuntimeError):
     pass
 
 
+@dataclass(frozen=True)
+class Setup:
+    """Header, cell netlist and ngspice environment of a run that signoff does not place."""
+
+    header: Path
+    netlist: Path
+    environment: dict = field(default=None, repr=False)
+
+
 @dataclass
 class Run:
     """One transient of the channel: its waveforms and the times of its events."""
@@ -91,10 +100,20 @@ def trim_bits(code):
     return {f"trim{bit}": (code >> bit) & 1 for bit in range(5)}
 
 
-def deck(folder, parameters):
-    """The event deck with the signoff header and cells, the channel's levels and these parameter values."""
-    header, netlist, _ = spice.environment()
-    parts = [f"* rotiq event run at {spice.corner()}", f".include {header}", f".include {netlist}", f".include {STDCELLS}"]
+def deck(folder, parameters, header=None, netlist=None):
+    """The event deck with a header and cells (signoff's unless given), the channel's levels and these parameter values."""
+    if header is None and netlist is None:
+        header, netlist, _ = spice.environment()
+        title = f"* rotiq event run at {spice.corner()}"
+    elif header is None or netlist is None:
+        raise EventError("a header and a netlist are given together or not at all")
+    else:
+        header, netlist = Path(header), Path(netlist)
+        for path in (header, netlist):
+            if not path.is_file():
+                raise EventError(f"{path} does not exist")
+        title = f"* rotiq event run with {header.name}"
+    parts = [title, f".include {header}", f".include {netlist}", f".include {STDCELLS}"]
     parts += [spice.project_file(name, folder) for name in SUBCIRCUITS]
     body = spice.project_file(DECK, folder).split("\n")
     body = [line for line in body[1:] if not re.match(r"\s*\.include\b|\s*\.end\s*$", line, re.IGNORECASE)]
@@ -106,9 +125,12 @@ def deck(folder, parameters):
     return "\n".join(parts) + "\n"
 
 
-def simulate(folder, name, current, code, stop, dvdd, **parameters):
+def simulate(folder, name, current, code, stop, dvdd, setup=None, **parameters):
     values = {"i_sense": current, "t_stop": stop, **trim_bits(code), **parameters}
-    spice.run(deck(folder, values), folder, name)
+    if setup is None:
+        spice.run(deck(folder, values), folder, name)
+    else:
+        spice.run(deck(folder, values, setup.header, setup.netlist), folder, name, setup.environment)
     table = spice.read_table(folder / "event.txt")
     (folder / "event.txt").rename(folder / f"{name}.txt")
     return Run(name, current, table, dvdd)
@@ -123,12 +145,14 @@ class Calibration:
     open_level: float
     threshold: float
     reset_resistance: float
+    # the later runs of the same corner go through the same setup
+    setup: Setup = None
 
 
-def calibrate(folder, dvdd, code):
+def calibrate(folder, dvdd, code, setup=None):
     current = CALIBRATION_CURRENT
     stop = RESET + 1.3e-6
-    run = simulate(folder, "calibration", current, code, stop, dvdd)
+    run = simulate(folder, "calibration", current, code, stop, dvdd, setup)
     capacitance = run.ramp_capacitance()
     opens = run.reset_opens()
     start = opens + 100e-9
@@ -141,7 +165,7 @@ def calibrate(folder, dvdd, code):
     # the sensor current flows through the closed reset switch, so the start level depends on the current
     during = opens - 10e-9
     drop = waveform.value_at(run.time, run.table["v(in)"], during) - waveform.value_at(run.time, run.out_fast, during)
-    return Calibration(capacitance, opens, level, threshold, drop / current), run
+    return Calibration(capacitance, opens, level, threshold, drop / current, setup), run
 
 
 def one_event(folder, name, current, code, calibration, dvdd):
@@ -155,7 +179,8 @@ def one_event(folder, name, current, code, calibration, dvdd):
     wait = margin / current
     # half as much again as the expected wait, for the error of the predicted start level
     stop = X_RAY_AT + X_RAY_WIDTH + 1.5 * wait + EVENT_LENGTH + AFTER_DUMP + 100e-9
-    run = simulate(folder, name, current, code, stop, dvdd, q_xray=charge, t_xray=X_RAY_AT, x_width=X_RAY_WIDTH)
+    run = simulate(folder, name, current, code, stop, dvdd, calibration.setup, q_xray=charge, t_xray=X_RAY_AT,
+                   x_width=X_RAY_WIDTH)
     after = run.starts[run.starts > X_RAY_AT]
     if after.size == 0:
         raise EventError(f"{name}: no event after the x-ray pulse")
@@ -167,5 +192,5 @@ def one_event(folder, name, current, code, calibration, dvdd):
 def event_at(folder, name, current, code, calibration, dvdd):
     """One event at this current: from reset at the calibration current and above, else after an x-ray."""
     if current >= CALIBRATION_CURRENT:
-        return simulate(folder, name, current, code, RESET + 1.3e-6, dvdd)
+        return simulate(folder, name, current, code, RESET + 1.3e-6, dvdd, calibration.setup)
     return one_event(folder, name, current, code, calibration, dvdd)

@@ -4,6 +4,9 @@ The integrator, filter and vref noise comes from a .noise run at `out`, weighted
 over a 10 us window. ngspice has no periodic noise analysis, so the sampled terms of the removal capacitor are
 added by hand: kT (C_sw + C_sw || C_node) for its two samplings, and the replica's excess noise held on the
 plate when precharge opens, from a .noise run at the plate with precharge closed. The sum is an estimate.
+
+The removal terms use the capacitance of a trimmed channel, the packet over the level shift at the operating
+point, because the deck's fixed trim code removes more or less than one packet at the outer corners.
 """
 
 import os
@@ -18,6 +21,7 @@ BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
 KELVIN = 273.15
 WINDOW = 10e-6
+PACKET = 500e-15
 
 
 class NoiseError(ValueError):
@@ -94,20 +98,24 @@ def estimate(folder, celsius):
     folder = Path(folder)
     log = (folder / "run.log").read_text() if (folder / "run.log").is_file() else ""
     values = spice.figures(log)
-    needed = ("cf_eff_ff", "csw_ff", "cnode_ff")
+    needed = ("cf_eff_ff", "csw_ff", "cnode_ff", "v_ls_op")
     missing = [name for name in needed if name not in values]
     if missing:
         raise NoiseError(f"the noise deck printed no {', '.join(missing)} in {folder / 'run.log'}")
-    feedback, removal, node = (values[name] * 1e-15 for name in needed)
-    if min(feedback, removal, node) <= 0:
+    feedback, plate, node = (values[name] * 1e-15 for name in needed[:3])
+    if min(feedback, plate, node) <= 0:
         raise NoiseError("a capacitance printed by the noise deck is not positive")
+    if values["v_ls_op"] <= 0:
+        raise NoiseError("the level shift printed by the noise deck is not positive")
+    removal = PACKET / values["v_ls_op"]
     output = spice.read_table(folder / "noise_out.txt")
-    plate = spice.read_table(folder / "noise_plate.txt")
+    spectrum = spice.read_table(folder / "noise_plate.txt")
     amplifier = electrons(feedback * cds_voltage(output["frequency"], output["onoise_spectrum"]))
     hand = electrons(removal_charge(removal, node, celsius))
-    replica = electrons(replica_excess(total_voltage(plate["frequency"], plate["onoise_spectrum"]), removal, celsius))
+    replica = electrons(replica_excess(total_voltage(spectrum["frequency"], spectrum["onoise_spectrum"]), plate, celsius))
     total = float(np.sqrt(amplifier ** 2 + hand ** 2 + replica ** 2))
-    return {"enc_e": total, "amplifier_e": amplifier, "removal_e": hand, "replica_e": replica}
+    return {"enc_e": total, "amplifier_e": amplifier, "removal_e": hand, "replica_e": replica,
+            "csw_trimmed_ff": removal * 1e15}
 
 
 def main():

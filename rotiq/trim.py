@@ -1,4 +1,4 @@
-"""Trim search: one event at code 16, a code computed from it, and one event at that code to check it."""
+"""Trim search: one event at the typical code, a code computed from it, and one event at that code to check it."""
 
 import os
 import re
@@ -8,7 +8,7 @@ from pathlib import Path
 from . import event, spice
 
 TARGET = 500e-15
-MIDDLE = 16
+MIDDLE = 14
 TRIM_CURRENT = 100e-9
 
 
@@ -22,7 +22,7 @@ def cmim(width, length):
 
 
 def lsb_ratio(path=spice.ROOT / "ip" / "removal.sp"):
-    """One trim unit as a fraction of the array at code 16, from the drawn capacitor sizes of the removal block."""
+    """One trim unit as a fraction of the array at the typical code, from the drawn capacitor sizes of the removal block."""
     main, unit = 0.0, None
     for name, plus, minus, width, length in re.findall(
             r"(?im)^(x\w+)\s+(\S+)\s+(\S+)\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u", Path(path).read_text()):
@@ -37,7 +37,7 @@ def lsb_ratio(path=spice.ROOT / "ip" / "removal.sp"):
 
 
 def code_for(packet, target=TARGET, ratio=None):
-    """Trim code that brings a packet measured at code 16 to the target, clamped to 0..31."""
+    """Trim code that brings a packet measured at the typical code to the target, clamped to 0..31."""
     ratio = lsb_ratio() if ratio is None else ratio
     if packet <= 0 or ratio <= 0:
         raise TrimError("packet and trim step must be positive")
@@ -45,12 +45,12 @@ def code_for(packet, target=TARGET, ratio=None):
 
 
 def search(folder, dvdd, calibration, current=TRIM_CURRENT, first=None):
-    """(code, packet at code 16) at this current.
+    """(code, packet at the typical code) at this current.
 
     The first code comes from the drawn unit ratio. The event at that code gives the real step per code,
     which the drawn ratio overstates by the plate's parasitics, and the code is corrected with it once.
     """
-    first = first or event.event_at(folder, "trim_code16", current, MIDDLE, calibration, dvdd)
+    first = first or event.event_at(folder, f"trim_code{MIDDLE}", current, MIDDLE, calibration, dvdd)
     before = first.packet(0, calibration.capacitance)
     code = code_for(before)
     if code == MIDDLE:
@@ -59,7 +59,7 @@ def search(folder, dvdd, calibration, current=TRIM_CURRENT, first=None):
     measured = check.packet(0, calibration.capacitance)
     step = (measured - before) / (code - MIDDLE)
     if step <= 0:
-        raise TrimError(f"the packet did not grow with the trim code ({before * 1e15:.2f} fC at 16, {measured * 1e15:.2f} fC at {code})")
+        raise TrimError(f"the packet did not grow with the trim code ({before * 1e15:.2f} fC at {MIDDLE}, {measured * 1e15:.2f} fC at {code})")
     return int(min(31, max(0, round(code + (TARGET - measured) / step)))), before
 
 

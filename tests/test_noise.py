@@ -67,12 +67,27 @@ def write_run(folder, log, spectrum=True):
 
 
 def test_estimate_adds_the_terms(tmp_path):
-    write_run(tmp_path, "cf_eff_ff = 500\ncsw_ff = 300\ncnode_ff = 1550\n")
+    write_run(tmp_path, "cf_eff_ff = 500\ncsw_ff = 300\ncnode_ff = 1550\nv_ls_op = 1.6666667\n")
     terms = noise.estimate(tmp_path, 85)
     amplifier = noise.electrons(500e-15 * noise.cds_voltage(FREQUENCY, np.full(FREQUENCY.size, 1e-9)))
     assert terms["amplifier_e"] == pytest.approx(amplifier)
     assert terms["removal_e"] == pytest.approx(326, rel=0.01)
     assert terms["enc_e"] == pytest.approx(np.sqrt(terms["amplifier_e"] ** 2 + terms["removal_e"] ** 2 + terms["replica_e"] ** 2))
+
+
+def test_estimate_takes_the_trimmed_capacitance_from_the_level_shift(tmp_path):
+    # 500 fC over 2.0 V is 250 fF, so the removal term falls below that of 300 fF
+    write_run(tmp_path, "cf_eff_ff = 500\ncsw_ff = 300\ncnode_ff = 1550\nv_ls_op = 2.0\n")
+    terms = noise.estimate(tmp_path, 85)
+    assert terms["csw_trimmed_ff"] == pytest.approx(250)
+    assert terms["removal_e"] == pytest.approx(noise.electrons(noise.removal_charge(250e-15, 1550e-15, 85)))
+    assert terms["removal_e"] < 326 * 0.95
+
+
+def test_estimate_without_level_shift_fails(tmp_path):
+    write_run(tmp_path, "cf_eff_ff = 500\ncsw_ff = 300\ncnode_ff = 1550\n")
+    with pytest.raises(NoiseError):
+        noise.estimate(tmp_path, 85)
 
 
 def test_estimate_without_capacitances_fails(tmp_path):
@@ -82,13 +97,13 @@ def test_estimate_without_capacitances_fails(tmp_path):
 
 
 def test_estimate_without_spectrum_fails(tmp_path):
-    write_run(tmp_path, "cf_eff_ff = 500\ncsw_ff = 300\ncnode_ff = 1550\n", spectrum=False)
+    write_run(tmp_path, "cf_eff_ff = 500\ncsw_ff = 300\ncnode_ff = 1550\nv_ls_op = 1.6666667\n", spectrum=False)
     with pytest.raises(Exception):
         noise.estimate(tmp_path, 85)
 
 
 def test_garbled_spectrum_file_fails(tmp_path):
-    write_run(tmp_path, "cf_eff_ff = 500\ncsw_ff = 300\ncnode_ff = 1550\n")
+    write_run(tmp_path, "cf_eff_ff = 500\ncsw_ff = 300\ncnode_ff = 1550\nv_ls_op = 1.6666667\n")
     (tmp_path / "noise_out.txt").write_text("frequency onoise_spectrum\n1 2\nthree four\n")
     with pytest.raises(Exception):
         noise.estimate(tmp_path, 85)

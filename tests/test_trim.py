@@ -6,14 +6,14 @@ from rotiq import channel, event, trim
 RATIO = 0.01
 
 
-@pytest.mark.parametrize("packet, code", [(500e-15, 16), (550e-15, 7), (455e-15, 26), (700e-15, 0), (400e-15, 31)])
+@pytest.mark.parametrize("packet, code", [(500e-15, 14), (550e-15, 5), (455e-15, 24), (700e-15, 0), (400e-15, 31)])
 def test_code_for_known_packets(packet, code):
     assert trim.code_for(packet, ratio=RATIO) == code
 
 
 def test_code_moves_the_right_way():
     # a packet that is too large needs fewer trim units
-    assert trim.code_for(510e-15, ratio=RATIO) < 16 < trim.code_for(490e-15, ratio=RATIO)
+    assert trim.code_for(510e-15, ratio=RATIO) < trim.MIDDLE < trim.code_for(490e-15, ratio=RATIO)
 
 
 def test_code_for_rejects_nonsense():
@@ -23,7 +23,7 @@ def test_code_for_rejects_nonsense():
 
 def test_lsb_ratio_of_the_removal_array():
     ratio = trim.lsb_ratio()
-    assert 0.008 <= ratio <= 0.011
+    assert 0.012 <= ratio <= 0.022
 
 
 def test_lsb_ratio_of_a_file_without_trim_units(tmp_path):

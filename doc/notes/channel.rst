@@ -1,6 +1,80 @@
 Channel
 =======
 
+Overload
+--------
+
+While ``out_fast`` is saturated, the input node is no virtual ground. A removal then shares its charge with
+the input node, which moves during the dump after vpre was sampled, so packets removed in saturation are not
+500 fC. Above AVDD the open dump and reset PMOS switches conduct as well.
+
+The overload bench (``make overload``, outside CI) runs the whole channel on transistors at tt and ss_cold,
+each trimmed at 1 uA as in the channel bench. A burst is a 60 ns charge pulse at zero held current. Before it,
+a pulse sized from the 1 uA calibration run, as the packet bench sizes its x-ray pulses, leaves ``out_fast``
+about 7 mV above the threshold, so every burst starts with the least room. A run with this pulse alone gives
+the settled start level of ``out`` and the readout filter's time constant. Count and residual are read once
+the sequencer is idle and ``out`` is within 1 mV of its final value. The collected charge is the count times
+500 fC plus C_f,eff times the fall of ``out``.
+
+The figures below are schematic, from ``make overload`` (785 s on 4 workers, about 39 CPU minutes). The trim
+codes were 15 at tt and 7 at ss_cold, and the readout filter measured 437 ns at tt and 526 ns at ss_cold. The
+highest input node is the one at tt. A positive error reads high.
+
+.. list-table:: Reconstructed charge of a burst at zero current (schematic)
+   :header-rows: 1
+
+   * - Burst (pC)
+     - Events at tt
+     - Error at tt (%)
+     - Error at ss_cold (%)
+     - Highest input node at tt (V)
+   * - 0.2
+     - 1
+     - +1.70
+     - -1.24
+     - 2.09
+   * - 0.5
+     - 1
+     - +0.48
+     - -0.71
+     - 2.11
+   * - 1
+     - 2
+     - +0.11
+     - -0.82
+     - 2.27
+   * - 1.5
+     - 3
+     - -1.96
+     - -2.79
+     - 2.49
+   * - 2
+     - 4
+     - -4.34
+     - -5.16
+     - 2.70
+   * - 3
+     - 6
+     - -8.53
+     - -9.35
+     - 3.13
+   * - 4
+     - 7
+     - -12.65
+     - -13.31
+     - 3.56
+
+The largest burst reconstructed within 1 % is 1 pC at both corners (``burst_1pct_pc``). The 0.2 pC burst
+misses 1 % by 3.4 fC at tt and 2.5 fC at ss_cold. Its one event is removed with ``out_fast`` no lower than
+0.62 V, out of saturation, and the miss is within the trimmed packet's own tolerance of 495 to 505 fC. Bursts
+above 1 pC saturate ``out_fast`` and read low. At tt the input node stays below AVDD (3.3 V) up to 3 pC, so
+the deficit there does not come from the switches conducting at AVDD.
+
+With 1 uA held for 5 us at tt and ``en`` low for 3 us of it, from just before the first event, no event
+starts while ``en`` is low and ``out_fast`` saturates. The input node peaks at 3.125 V, below AVDD. All
+9 events of the run come after ``en`` is high again, and the charge read after recovery is 5.5 % low
+(276 fC less than the 5 pC collected).
+
 Design failures
 ---------------
 

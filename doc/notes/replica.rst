@@ -4,61 +4,111 @@ Replica
 Design
 ------
 
-The replica makes both the precharge level and the comparator threshold from the input node. Two NMOS source
-followers (``xsfp``, ``xsft``) have their gates on ``in``, so both outputs follow the input node as it drifts
-with sensor current, and the packet C_sw (in - vpre) does not.
-
-The precharge follower carries 12.5 uA from ``ib_flat`` through a 5:2 degenerated mirror. Its 2u/2u size puts it
-near the zero-temperature-coefficient point at that current, so its gate-source voltage moves by less than
-20 mV from -20 to 85 C. The rppd drop ``xrls`` adds about 0.33 V, for a level shift V_ls of 1.62 V at tt. The
-threshold follower carries 8 uA from ``ib_gm`` and gives vth about 1.04 V below ``in``.
-
-Both followers have their bodies at avss, so they track the input node with a gain near 0.82. An input drift
-of 11 mV moves V_ls by about 2 mV, or 0.12 % of the packet.
-
-Level shift at the corners
---------------------------
-
-Hand runs of the replica with the bias block and the input node held at 2.1 V gave the following V_ls.
+The replica makes both the precharge level ``vpre`` and the comparator threshold ``vth`` from the input node
+itself, so that the packet C_sw (in - vpre) does not follow the input node as it drifts with current. The
+precharge path is a chain of three source followers:
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner (MOS, res, cap, temperature)
-     - V_ls (V)
-     - Packet factor with the MIM corner
-   * - tt, typ, typ, 27 C
-     - 1.622
-     - 1.000
-   * - ss, wcs, wcs, -20 C
-     - 1.658
-     - 1.124
-   * - ss, wcs, wcs, 85 C
-     - 1.672
-     - 1.134
-   * - ff, bcs, bcs, 85 C
-     - 1.597
-     - 0.886
-   * - ss, bcs, wcs, 27 C
-     - 1.717
-     - 1.164
-   * - ff, wcs, bcs, 27 C
-     - 1.517
-     - 0.842
+   * - Stage
+     - Device
+     - Current
+     - Role
+   * - ``xfollow_in``
+     - NMOS 16u/4u, two fingers, body at avss
+     - 10 uA
+     - gate on ``in``, near its zero-temperature point, 1.07 V at tt
+   * - ``xfollow_p``
+     - PMOS 16u/2u, two fingers, own well
+     - 10 uA less the drop current
+     - shifts back up by 0.86 V, so that its threshold cancels most of the NMOS corner
+   * - ``xdrop``, ``xmultiply``, ``xfollow_multiply``
+     - rppd 405 um and 442 um, NMOS 8u/4u
+     - 5 uA
+     - the drop of ``xdrop`` is its ratio to ``xmultiply`` times the gate-source voltage of
+       ``xfollow_multiply``, about 0.87 V at tt
+   * - ``xfollow_out``
+     - NMOS 40u/2u, four fingers, 12.5 kohm rppd load
+     - about 20 uA
+     - drives ``vpre`` at about 2 kohm, decoupled by 5 pF
 
-The trim reaches -16.3 % and +15.0 % (``rem.sp`` hand runs at tt with code 0 and 31 give 418.6 fC and
-575.2 fC against 500.2 fC at code 16), so the four sign-off corners are inside its reach. The two crossings
-with resistors and capacitors at opposite corners are not. ``ib_flat`` is partly a constant-gm current, so
-the rppd drop follows 1/R and does not cancel the threshold's process shift when the resistor corner is
-opposed to the MOS corner.
+``held``, the gate of the output follower, carries 5 pF, which sets the tracking bandwidth near 300 kHz and
+filters the drop resistors' thermal noise. The drop current is not a mirrored bias current. It is the
+multiplier follower's gate-source voltage over ``xmultiply``, so the bias block's current noise does not
+reach the plate through a resistor. The output follower's load is a resistor, because ``vpre`` sits 0.25 to
+0.4 V above avss and leaves no room for a sink that is quieter than it. The threshold follower carries 8 uA
+from ``ib_gm`` and gives ``vth`` about 1.04 V below ``in``.
+
+The followers have their bodies at avss, so the chain tracks the input node with a gain of about 0.6. An input
+drift of 2.3 mV from 10 nA to 1 uA moves the packet by about 0.05 %. The replica draws about 65 uA.
+
+After a dump, closing precharge shares 500 fC onto ``vpre``. The 5 pF decoupling limits the step to about
+0.1 V, and the follower restores ``vpre`` within the six clocks before the next precharge opens. The core
+bench's packet at the sequencer's shortest spacing (17 clocks) lies within 0.07 % of the packet after a long
+idle.
+
+Level shift over the crossings
+------------------------------
+
+V_ls is in - vpre. The ``trim_reach`` bench runs the core with the bias at every crossing of MOS (tt, ss,
+ff), rppd (wcs, bcs), MIM (wcs, bcs), -20 and 85 C, and AVDD 3.0 and 3.6 V, with the input node held at the
+crossing's own vref. On the schematic V_ls lies between 1.65 and 2.00 V (+-9.5 %), against a plan of +-3 %.
+The trim is sized for the measured spread instead (see the removal note).
+
+Three designs were measured against the +-3 % before this one was kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - V_ls over the crossings
+     - Replica noise term at ss_hot
+   * - first cut: follower and rppd drop carrying a mirrored ``ib_flat`` current
+     - +5.8 % and -6.5 % with the input node at 2.1 V (passives opposed)
+     - 1283 e
+   * - follower chain with an rppd drop carrying a mirrored ``ib_flat`` current
+     - +-3.9 % with the input node at 2.07 V, +-9.7 % at each crossing's vref
+     - 805 e, and 219 e with the drop current's gate behind a gigaohm filter
+   * - the same chain with isolated followers, or with a difference of PMOS and NMOS gate-source
+       voltages over a resistor as the drop current
+     - +-8.6 % and +-9 %
+     - not run
+   * - this design (gate-source multiplier)
+     - +-9.5 % (``trim_reach`` run)
+     - 190 to 224 e
+
+Every chain that starts with an NMOS gate on ``in`` and ends in an NMOS follower on ``vpre`` carries at least
+one net threshold voltage, which moves about +-55 mV between ss and ff. The bias currents follow the rppd
+sheet, so each strongly inverted follower moves another 20 to 30 mV between rppd corners, and vref itself moves
+from 1.89 to 2.28 V between corners, of which a tracking gain of 0.6 passes 40 % into V_ls. A level shift within
++-3 % needs a reference that follows neither the MOS nor the rppd corner, such as a bandgap, which is not a
+block of this channel. The gigaohm-filtered version was dropped because its operating point fell into the
+transient fallback at ss_hot and ff_hot.
+
+Noise
+-----
+
+The noise bench's replica term is the plate noise against ``in`` with precharge closed, less the plate's own
+kT/C. At ss_hot it is 224 e (``signoff sim signoff/rotiq.toml noise --corner ss_hot``, extracted core). Most of
+it is the integrator's input noise above the replica's tracking bandwidth, and the bias block's flicker noise
+on vref, of which 40 % is not tracked.
 
 Design failures
 ---------------
 
 Replica noise on the plate
-   The noise deck found about 650 uV rms on the removal plate with precharge closed (ss_hot), against
-   121 uV of kT/C for 337 fF. Most of it is noise of the bias block's ``ib_flat`` branch, mirrored into the
-   precharge sink and multiplied by the 48 kohm source impedance of ``vpre``. The replica term alone is about
-   1300 e rms. It is not fixed yet. A gate filter on the sink was rejected, because the filter capacitor's own
-   kT/C reaches ``vpre`` with a gain of about two. The fix needs a lower ``vpre`` impedance with a decoupling
-   capacitor, or a sink whose noise the follower does not see.
+   The first cut's ``vpre`` came out of about 48 kohm, the resistor drop and its current sink, and the bias
+   block's current noise reached the plate through it (1283 e at ss_hot). The chain above drives ``vpre`` from
+   a follower and takes the drop current from a gate-source voltage instead.
+
+Bias flicker noise
+   With the drop current mirrored from ``ib_flat``, the bias block's flicker noise dominated even behind a
+   gigaohm filter with a pole near 10 Hz, because 1/f noise above 10 Hz still passed. The bias core and its
+   temperature-flat branch were made four times larger in area, which halved that noise in the amplifier
+   term too.
+
+Operating point of the gigaohm filter
+   A filtered sink gate hung on about 5 Gohm. The operating point then needed a start value, and without one
+   the replica and noise benches fell into the transient fallback at ss_hot and ff_hot, with ``vpre`` 0.4 V
+   off. The gate-source multiplier needs no filter.

@@ -52,6 +52,11 @@ Rows not met or not built are listed in `signoff/pending`.
 The figures are from `make test` on a clean clone of this revision before its documentation was written
 (signoff wall time 1605 s on 8 cores), on the schematic netlists. [doc/datasheet.rst](doc/datasheet.rst) has them at every corner.
 
+Of bursts from 0.2 to 4 pC at zero current, each starting with `out_fast` just above the threshold, the
+largest reconstructed within 1 % is 1 pC at tt and ss_cold, and larger bursts read low (2.0 % at 1.5 pC and
+12.6 % at 4 pC at tt). These are schematic figures from `make overload`, and the channel design notes
+(Overload) give the whole sweep, the 0.2 pC burst and the case with `en` held low.
+
 ## Use
 
 Two commands set up and run everything on a fresh machine of this kind:
@@ -63,6 +68,7 @@ Two commands set up and run everything on a fresh machine of this kind:
 
 Other targets: `make trim CORNER=ss_hot` prints the trim code and the packet before and after trim at that
 corner, and `make bench BENCH=NAME CORNER=NAME` runs any bench of `signoff/rotiq.toml` at one corner.
+`make overload` runs the overload bench outside CI on 4 workers, with its runs in `build/overload`.
 
 ## Tools
 
