@@ -22,10 +22,10 @@ rtl:
 synth:
 	$(MAKE) -C rtl synth
 
-bench: deps rtl
+bench: deps all layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-trim: deps rtl
+trim: deps all layout
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
 # outside CI: bursts at tt and ss_cold and en held low at tt, on the schematic netlists

@@ -60,6 +60,12 @@ let shift = v(in)-v(vpre)
 meas tran v_ls_slow find shift at=0.99u
 let q_slow_fc = q_slow*1e15
 print q_slow_fc v_ls_slow
+
+* leakage into the core from the input node before the first event; about 2 pA of it is the
+* simulator's 1 tohm shunts on the nodes that the source feeds
+meas tran leak avg i(vmeasure) from=0.5u to=0.95u
+let leak_pa = leak*1e12
+print leak_pa
 set slow = "$&q_slow_fc"
 
 * events every 500 ns, as at 1 uA, with the input node 2.3 mV higher

@@ -29,12 +29,15 @@ meas tran isupply find vramp#branch at=20u
 let ilow = 0.99 * ifinal
 let ihigh = 1.01 * ifinal
 
-* both times are preset because a failed meas keeps the old value. a current that never
-* reaches the band leaves tlow at 1 s, which fails the limit.
-let tlow = 1
+* both times are preset because a failed meas keeps the old value. a bias that has not started
+* by the end of the run gives no band to cross, so its time is the run's length, which fails the limit.
+let tlow = 20u
 let thigh = 0
-meas tran tlow when vsense_int#branch=$&ilow cross=last
-meas tran ipeak max vsense_int#branch
+let ipeak = 0
+if ifinal > 1u
+  meas tran tlow when vsense_int#branch=$&ilow cross=last
+  meas tran ipeak max vsense_int#branch
+end
 if ipeak > ihigh
   meas tran thigh when vsense_int#branch=$&ihigh cross=last
 end

@@ -11,10 +11,9 @@ The precharge level ``vpre`` and the comparator threshold ``vth`` both follow th
 followers. When the input node drifts with current, both move with it, so the packet does not depend on the
 current.
 
-Figures below come from ``signoff run signoff/rotiq.toml`` (``make test`` on a clean clone of this revision
-before this text was written) on the schematic netlists with
-junction areas and estimated wire loads, with the sequencer in ``d_cosim``. No block is drawn yet, so no
-figure is from an extracted layout. The plots were made from that run by ``python3 -m rotiq.plots``.
+Figures below come from ``signoff run signoff/rotiq.toml`` and ``signoff run signoff/core.toml`` (the sign-off
+run named in the README), with the removal array and the replica as their extracted layouts and the other
+blocks as schematics with junction areas and estimated wire loads, and with the sequencer in ``d_cosim``.
 
 Pins
 ----
@@ -30,7 +29,7 @@ Pins
      - input node, held near 2.1 V; the sensor current flows into it
    * - ``out``
      - output
-     - residual after the 200 ns readout filter
+     - residual after the 800 ns readout filter
    * - ``avdd``, ``avss``
      - supply
      - 3.0 to 3.6 V analog supply
@@ -48,7 +47,7 @@ Pins
      - high: events may start; low: an event in progress finishes
    * - ``trim[4:0]``
      - input
-     - removal capacitor trim, binary, code 16 is nominal
+     - removal capacitor trim, binary, code 14 is nominal
    * - ``count[11:0]``
      - output
      - number of removal events, saturates at 4095
@@ -62,14 +61,16 @@ Operation
 A synchronised trip starts an event while ``en`` is high and the sequencer is idle. Precharge opens, dump
 closes one clock later for 8 clocks, dump opens, and precharge closes one clock later and stays closed for
 6 clocks before the next event may start. One event takes 19 clocks (380 ns), so one array keeps up with
-about 1.3 uA. At 1 uA the fast output falls about 0.2 V below the threshold before dump closes.
+about 1.3 uA. Above that ``out_fast`` saturates, so the packets of the sustained 2 uA run are not
+measurements of the packet, and the 2 uA row is a stretch row.
 
-.. image:: plots/event_1u.png
+The residual settles through the 800 ns readout filter, so it must be read about 4.4 us after the last event
+for 0.1 % of a step.
 
 Performance
 -----------
 
-.. list-table:: Sign-off rows (schematic)
+.. list-table:: Sign-off rows
    :header-rows: 1
 
    * - Row
@@ -80,95 +81,130 @@ Performance
      - ff_hot
    * - Packet flatness, 10 nA to 1 uA, after trim (%)
      - 1 (0.5 at tt)
-     - 0.010
-     - 0.011
-     - 0.025
-     - 0.012
-   * - Flatness with three sustained events at 2 uA (%), stretch
-     - 1
-     - 7.1
-     - 5.7
-     - 5.2
-     - 6.8
+     - 0.097
+     - 0.115
+     - 0.116
+     - 0.082
    * - Phase margin, lowest of idle, dump and reset (deg)
      - 60 min
-     - 74.1
-     - 74.6
-     - 74.7
      - 73.9
+     - 74.4
+     - 74.5
+     - 73.7
    * - Bias start-up after a 1 us ramp (us)
      - 10
-     - 1.44
-     - 1.51
-     - 1.56
-     - 1.38
+     - 2.53
+     - 2.65
+     - 2.82
+     - 2.41
    * - Removal settling to 0.1 % (ns)
      - 200
      -
-     - 45.6
-     - 36.7
+     - 45.7
+     - 34.6
      -
    * - Noise estimate, 10 us CDS window (e rms)
      - 450
-     - 1280
-     - 1309
-     - 1359
-     - 1258
+     - 390
+     - 363
+     - 433
+     - 430
    * - Power, idle and at 1 uA, the larger (mW)
      - 1.1
-     - 0.90
+     - 1.03
      -
      -
      -
-   * - Reconstructed charge error, 1 uA for 5 us (%)
-     - 1
-     - 0.17
-     - 0.15
-     - 0.08
-     - 0.40
 
-The mismatch run of the channel bench at tt gave 0.69 %, 0.40 %, 0.001 %, 0.11 % and 0.02 % over the five
-fixed seeds. The noise row is not met. Its breakdown at ss_hot is 284 e from the integrator, filter and
-vref, 346 e of removal kT/C added by hand, and 1283 e of replica noise sampled on the plate. The replica term
-is bias output noise that reaches ``vpre`` through the precharge sink.
+The packet bench's flatness, the settle bench and the noise bench use the extracted core. The other rows are
+listed with their runs in the README.
+
+Noise
+-----
+
+The noise row is a ``.noise`` estimate at zero sensor current, weighted for correlated double sampling over a
+10 us window, with the removal array's sampled noise added by hand. The removal terms use the capacitance
+of a trimmed channel, 500 fC over the level shift at the corner.
+
+.. list-table:: Terms of the noise estimate (e rms)
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Integrator, buffer, readout filter and vref (CDS)
+     - 182
+     - 168
+     - 202
+     - 200
+   * - Removal kT/C, two samplings, added by hand
+     - 288
+     - 260
+     - 311
+     - 319
+   * - Replica noise held on the plate
+     - 190
+     - 189
+     - 224
+     - 207
+   * - Total
+     - 390
+     - 363
+     - 433
+     - 430
 
 Trim
 ----
 
-.. list-table:: Trim at 100 nA (packet bench)
+.. list-table:: Trim at 100 nA (packet bench, extracted core)
    :header-rows: 1
 
    * - Corner
-     - Packet at code 16 (fC)
+     - Packet at code 14 (fC)
      - Code
      - Packet after trim (fC)
    * - tt
-     - 498.8
-     - 16
-     - 498.7
+     - 500.0
+     - 14
+     - 500.1
    * - ss_cold
-     - 556.6
+     - 563.0
      - 6
-     - 498.8
+     - 497.0
    * - ss_hot
-     - 563.1
-     - 5
-     - 498.9
+     - 557.8
+     - 7
+     - 500.1
    * - ff_hot
-     - 448.0
-     - 28
-     - 502.0
+     - 444.1
+     - 24
+     - 502.7
 
-One trim step is about 1.0 % of the packet. The reach is -16.3 % (code 0) and +15.0 % (code 31), measured
-at tt with the input node held by a source. This is wider than +-12 % because the MIM capacitance alone moves
-+-10 % between the cap corners.
+One trim step is about 1.45 % of the packet. Every trim unit has its own switch, so the steps at the major
+carries lie within 0.91 to 1.28 of the mean step on the extracted core (``trim_reach`` bench). The reach from
+code 14 is about -20 % and +25 %, wider than the specification's "about +-12 %", because the MIM moves +-10 %
+between its corners and the level shift moves +-9.5 % over the independent crossings of MOS, rppd, MIM,
+temperature and AVDD. Over those 49 crossings the packet at code 14 lies between 417 and 597 fC, and the code
+that each crossing needs lies at least 1.56 steps inside the reach.
 
-.. image:: plots/packet_current.png
+Layout
+------
+
+The drawn core is the removal array (1600 um², the four main units and 31 trim units in common centroid
+inside a ring of dummies) and the replica (13500 um², most of it the two 5 pF capacitors).
+
+.. image:: plots/removal_layout.png
+
+.. image:: plots/replica_layout.png
 
 Limits of use
 -------------
 
 Switch gates see the full ``avdd`` of up to 3.6 V, above the 3.3 V rating of the process. Every switch uses at
-least the rated channel length of its device type. The leakage of the open dump switch at 85 C has not been
-measured yet. An input pulse large enough to drive ``out_fast`` out of its range, or ``en`` held low at high
-current, is not benched yet.
+least the rated channel length of its device type.
+
+Bursts that saturate the integrator are not reconstructed, because the input node is no virtual ground during
+their dumps. Of bursts from 0.2 to 4 pC at zero current, each starting just above the threshold, 1 pC is the
+largest reconstructed within 1 % at tt and ss_cold, and larger bursts read low (``make overload``, schematic).

@@ -112,7 +112,7 @@ First review
      - A pulse over about 2.5 pC, or en low for 3 us at 1 uA, clips the output.
      - minor
      - Range stated, recovery benched.
-     - Overload bench (not built yet).
+     - ``make overload``, recorded in the channel note.
    * - DR-18
      - Count and residual read at exactly 5 us can be one packet apart.
      - minor
@@ -153,19 +153,18 @@ Second review
        R_ls adds about twice kT/C_sw.
      - serious
      - The noise deck also runs ``.noise`` at the plate with precharge closed. Its excess over kT/C_sw is
-       added to ``noise.enc_e`` and printed as ``noise.replica_e``. The case holds and is worse than the review
-       found: the bias block's output current noise reaches the plate through the precharge sink, and the
-       term is 1200 to 1330 e. Not fixed yet.
-     - ``noise`` row, on the pending list.
+       added to ``noise.enc_e`` and printed as ``noise.replica_e``. The case held and was worse than the review
+       found (1200 to 1330 e on the first cut). The replica now drives ``vpre`` from a follower with 5 pF of
+       decoupling, and its level-shift current is a gate-source voltage over rppd rather than a mirrored bias
+       current, which brings the term to 190 to 224 e.
+     - ``noise`` row at every corner.
    * - R-3
      - **V_ls compensation relies on resistor and threshold corners moving together.**
      - serious
-     - The case holds. ``ib_flat`` is partly a constant-gm current, so the rppd drop follows 1/R. Hand runs of
-       the replica give V_ls +5.8 % at ss with res bcs and -6.5 % at ff with res wcs, which with the MIM
-       corner puts the packet at +16.4 % and -15.8 %, just beyond the trim reach of -16.3 % and +15.0 %. Not
-       fixed yet.
-     - Replica hand runs at the crossings with passives opposed, recorded in the replica design note. On the
-       pending list.
+     - The case held (+5.8 % and -6.5 % on the first cut with passives opposed). No replica built from
+       followers and rppd held +-3 % over the independent crossings, so the trim is sized for the measured
+       spread of +-9.5 % instead (replica note, with the designs that were measured).
+     - ``trim_reach`` row over every crossing of MOS, rppd, MIM, temperature and AVDD.
 
 Review of the revision after the first cut
 ------------------------------------------
@@ -230,10 +229,11 @@ first cut's figures. Two cases were also found by simulating the first cut.
      - The core bench prints the packet at 17 clocks beside its row.
      - ``core`` bench (``core.shortest_change_pct``).
    * - DR-28
-     - **Bursts that saturate the integrator read high.** The input node is no virtual ground during the
-       dumps, so the first packets of a 2 pC burst come out about 8 % small.
+     - **Bursts that saturate the integrator are not reconstructed.** The input node is no virtual ground
+       during the dumps, so the packets removed in saturation differ from the trimmed packet.
      - serious
-     - None in this architecture. The burst range is measured and stated.
+     - None in this architecture. The burst range is measured and stated. On the present replica, whose
+       tracking gain is about 0.6, bursts above 1 pC read low rather than high.
      - ``make overload``, recorded in the channel note, and the README's burst range.
    * - DR-29
      - **The trim stepped unevenly at its major carries**, because an open unit floats and keeps part of its

@@ -26,7 +26,8 @@ def main():
         calibration, first = event.calibrate(folder, dvdd, trim.MIDDLE)
         code, before = trim.search(folder, dvdd, calibration, CURRENT, first)
         stop = START + DURATION + IDLE
-        run = event.simulate(folder, "channel", CURRENT, code, stop, dvdd, t_on=START, t_off=START + DURATION)
+        # the run goes a little past the read, so that the read time lies inside the waveform
+        run = event.simulate(folder, "channel", CURRENT, code, stop + 20e-9, dvdd, t_on=START, t_off=START + DURATION)
         after = run.packet(0, calibration.capacitance)
         late = run.starts[run.starts > stop - 700e-9]
         if late.size:

@@ -83,6 +83,27 @@ Hand runs with 3 ms of simulated time check the bypass. At tt, ss_cold and ff_ho
 1.4 ms after start-up and leaves vref within 0.3 mV of raw. Supply ramps of 100 us and 1 ms at tt and
 ss_cold give the same result. A ramp of 20 ns starts the block as well.
 
+Crossings
+~~~~~~~~~
+
+``make crossings`` runs ``benches/startup.sp`` once at each crossing of the specification's ranges that the
+sign-off corners leave out. These are schematic runs, with the kit's corner files for each crossing. A
+crossing is given as MOS, rppd and MIM corner, temperature, AVDD and DVDD.
+
+===================================  ========  ==========  ===========  =======  ==========
+Crossing                             time_us   ib_int uA   ib_flat uA   vref V   supply uA
+===================================  ========  ==========  ===========  =======  ==========
+ff, typ, typ, 85 C, 3.0 V, 1.08 V    2.65      11.05       4.50         1.977    38.0
+ss, typ, typ, -20 C, 3.6 V, 1.08 V   2.42      9.30        5.05         2.186    34.6
+ss, bcs, wcs, 27 C, 3.3 V, 1.2 V     2.39      11.92       5.75         2.252    42.8
+ff, wcs, bcs, 27 C, 3.3 V, 1.2 V     2.66      8.51        3.99         1.913    30.4
+tt, bcs, wcs, 27 C, 3.3 V, 1.2 V     2.38      11.69       5.46         2.141    41.7
+tt, wcs, bcs, 27 C, 3.3 V, 1.2 V     2.66      8.66        4.23         2.024    31.2
+===================================  ========  ==========  ===========  =======  ==========
+
+Every start-up meets the 10 us row. The core current follows the rppd corner, so ib_int is 8.5 to 8.7 uA
+with rppd wcs and 11.7 to 11.9 uA with rppd bcs, and vref spans 1.913 to 2.252 V.
+
 Design notes
 ------------
 

@@ -75,6 +75,124 @@ starts while ``en`` is low and ``out_fast`` saturates. The input node peaks at 3
 9 events of the run come after ``en`` is high again, and the charge read after recovery is 5.5 % low
 (276 fC less than the 5 pC collected).
 
+Crossings
+---------
+
+``make crossings`` (outside CI) runs each block's shortest bench once at each crossing of the specification's
+ranges that the sign-off corners leave out: ff and hot at AVDD 3.0 V, ss and cold at AVDD 3.6 V with DVDD
+1.08 V, and the rppd corner opposed to the MOS and MIM corners. These are schematic runs of
+every block, with the kit's corner files for each crossing, at most four at once. A crossing is given as MOS,
+rppd and MIM corner, temperature, AVDD and DVDD. The driver prints one line for each bench and crossing, with
+the verdict of each figure that has a row in the locked limits, and fails when a run fails, prints no figure,
+or needs the transient fallback for an operating point that its figures rely on. Its runs are in
+``build/crossings``, and the whole set took 47 CPU minutes (12 minutes on four workers).
+
+.. list-table:: Sequence bench at the crossings (schematic)
+   :header-rows: 1
+
+   * - Crossing
+     - dump_ns
+     - gap_ns
+     - gap2_ns
+     - events
+   * - ff, typ, typ, 85 C, 3.0 V, 1.08 V
+     - 160.64
+     - 19.36
+     - 19.36
+     - 3
+   * - ss, typ, typ, -20 C, 3.6 V, 1.08 V
+     - 160.37
+     - 19.64
+     - 19.63
+     - 3
+   * - ss, bcs, wcs, 27 C, 3.3 V, 1.2 V
+     - 160.56
+     - 19.44
+     - 19.43
+     - 3
+   * - ff, wcs, bcs, 27 C, 3.3 V, 1.2 V
+     - 160.49
+     - 19.52
+     - 19.51
+     - 3
+   * - tt, bcs, wcs, 27 C, 3.3 V, 1.2 V
+     - 160.51
+     - 19.49
+     - 19.48
+     - 3
+   * - tt, wcs, bcs, 27 C, 3.3 V, 1.2 V
+     - 160.51
+     - 19.49
+     - 19.48
+     - 3
+
+Every crossing gives the three events that the sequence bench expects. At ss, -20 C, AVDD 3.6 V and DVDD
+1.08 V, where the up-shifters have the least gate drive against their pull-ups, the dump lasts 160.37 ns and
+precharge and dump are 19.6 ns apart at both edges.
+
+.. list-table:: Noise bench at the crossings (schematic)
+   :header-rows: 1
+
+   * - Crossing
+     - enc_e
+     - amplifier_e
+     - removal_e
+     - replica_e
+     - C_f,eff (fF)
+     - trimmed C_sw (fF)
+   * - ff, typ, typ, 85 C, 3.0 V, 1.08 V
+     - 429
+     - 200
+     - 325
+     - 197
+     - 502.9
+     - 295.3
+   * - ss, typ, typ, -20 C, 3.6 V, 1.08 V
+     - 347
+     - 167
+     - 256
+     - 163
+     - 502.2
+     - 258.0
+   * - ss, bcs, wcs, 27 C, 3.3 V, 1.2 V
+     - 392
+     - 189
+     - 277
+     - 203
+     - 552.6
+     - 252.8
+   * - ff, wcs, bcs, 27 C, 3.3 V, 1.2 V
+     - 370
+     - 174
+     - 300
+     - 129
+     - 452.5
+     - 301.7
+   * - tt, bcs, wcs, 27 C, 3.3 V, 1.2 V
+     - 392
+     - 188
+     - 284
+     - 193
+     - 552.5
+     - 267.9
+   * - tt, wcs, bcs, 27 C, 3.3 V, 1.2 V
+     - 367
+     - 175
+     - 291
+     - 139
+     - 452.5
+     - 282.3
+
+Every crossing meets the 450 e row, the highest estimate being 429 e at ff, typ, typ, 85 C and 3.0 V. No
+crossing meets the 300 e stretch row.
+
+The channel bench stops at every crossing before it prints a figure, with "1.01e-05 s lies outside the
+waveform". Its read time, the sum of the start, the 5 us of current and the 4.4 us of idle time, comes to
+1.0100000000000002e-05 s in floating point, one rounding step after the last sample that ngspice writes, and
+the read of ``out`` there is refused. This read time is the same at every corner. The transistor runs of the
+bench (calibration, trim check and the 10.1 us channel run) finish at every crossing without an ngspice error
+and without the transient fallback.
+
 Design failures
 ---------------
 

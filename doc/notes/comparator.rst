@@ -72,6 +72,27 @@ With inn at 1.0 and 1.8 V at ss_cold, and at 1.8 V at ss_hot, the delays move by
 from the 1.1 V rows. With inn at 2.0 V the delays are 6.36 and 2.83 ns at ff_hot and 8.21 and 9.61 ns at ss_cold
 with avdd 3.6 V. trip makes exactly three transitions in the run at tt, ss_cold and ff_hot.
 
+Crossings
+~~~~~~~~~
+
+``make crossings`` runs ``benches/comparator.sp`` once at each crossing of the specification's ranges that the
+sign-off corners leave out. These are schematic runs, with the kit's corner files for each crossing. A
+crossing is given as MOS, rppd and MIM corner, temperature, AVDD and DVDD.
+
+===================================  ========  =============  =============  =========  =======
+Crossing                             delay_ns  delay_slow_ns  hysteresis_mv  supply_ua  dvdd_ua
+===================================  ========  =============  =============  =========  =======
+ff, typ, typ, 85 C, 3.0 V, 1.08 V    7.15      4.73           2.82           18.1       3.3
+ss, typ, typ, -20 C, 3.6 V, 1.08 V   7.60      7.52           2.02           15.9       2.5
+ss, bcs, wcs, 27 C, 3.3 V, 1.2 V     7.03      4.89           2.35           19.7       3.3
+ff, wcs, bcs, 27 C, 3.3 V, 1.2 V     7.61      8.63           2.50           14.4       2.8
+tt, bcs, wcs, 27 C, 3.3 V, 1.2 V     6.75      4.57           2.43           19.4       3.4
+tt, wcs, bcs, 27 C, 3.3 V, 1.2 V     7.96      8.55           2.42           14.5       2.6
+===================================  ========  =============  =============  =========  =======
+
+The comparator has no row of its own. Its bias current follows the rppd corner, so the slow delay is longest
+with rppd wcs (8.6 ns) and the supply current lowest there.
+
 Design notes
 ------------
 

@@ -23,8 +23,9 @@ cleared with a time constant of 45 to 63 ns.
 
 The residual leaves through a unity-gain buffer and the readout filter. The buffer is an NMOS-input and a
 PMOS-input transconductor with their outputs tied, so that its input range covers the whole swing of
-``out_fast``. The PMOS pair sits in its own well at its source. Each half takes 20 uA. The filter is a 50 kohm
-rppd resistor into a 4 pF MIM capacitor (200 ns). It sets the noise bandwidth of ``out`` and is outside the loop.
+``out_fast``. The PMOS pair sits in its own well at its source. Each half takes 20 uA. The filter is a 100 kohm
+rppd resistor into an 8 pF MIM capacitor (800 ns). It sets the noise bandwidth of ``out`` and is outside the
+loop, so the residual must be read about 4.4 us after the last event for 0.1 % of a step.
 Wire loads of 5 fF are placed on ``in`` and ``out_fast``.
 
 Ports
@@ -47,7 +48,7 @@ Ports
      - integrator output, falls at I / 500 fF and rises 1.0 V at each removal
    * - ``out``
      - output
-     - residual through the buffer and the 200 ns filter
+     - residual through the buffer and the 800 ns filter
    * - ``vref``
      - input
      - non-inverting gate, high impedance
@@ -176,16 +177,73 @@ range is narrower than the 0.85 to 2.2 V of the hand runs above. There the buffe
 about one packet step above it, near the reset level, so the peak of ``out_fast`` after a removal has little
 room at this crossing.
 
+Crossings
+~~~~~~~~~
+
+``make crossings`` runs the stability and settle benches once at each crossing of the specification's ranges
+that the sign-off corners leave out. These are schematic runs, with the kit's corner files for each crossing.
+A crossing is given as MOS, rppd and MIM corner, temperature, AVDD and DVDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - phase margin idle, dump, reset (deg)
+     - crossover idle (MHz)
+     - settling to 0.1 % (ns)
+     - plate step (V)
+     - ``out_fast`` peak (V)
+   * - ff, typ, typ, 85 C, 3.0 V, 1.08 V
+     - 74.5, 80.0, 75.1
+     - 47
+     - 861, see below
+     - 1.699
+     - 1.879
+   * - ss, typ, typ, -20 C, 3.6 V, 1.08 V
+     - 74.4, 80.2, 73.5
+     - 50
+     - 31.8
+     - 1.954
+     - 2.080
+   * - ss, bcs, wcs, 27 C, 3.3 V, 1.2 V
+     - 74.3, 80.6, 75.6
+     - 54
+     - 26.4
+     - 1.991
+     - 2.130
+   * - ff, wcs, bcs, 27 C, 3.3 V, 1.2 V
+     - 74.5, 79.5, 73.5
+     - 45
+     - 25.7
+     - 1.675
+     - 1.817
+   * - tt, bcs, wcs, 27 C, 3.3 V, 1.2 V
+     - 74.3, 80.5, 74.7
+     - 54
+     - 25.0
+     - 1.880
+     - 2.033
+   * - tt, wcs, bcs, 27 C, 3.3 V, 1.2 V
+     - 74.5, 79.6, 73.5
+     - 44
+     - 31.6
+     - 1.788
+     - 1.924
+
+The lowest phase margin is 73.5 degrees, in the reset state at ss, cold and 3.6 V and in the reset state with
+rppd wcs. Where the settle deck finds its operating point, the plate settles within 32 ns. The settling row is
+set at ss_cold and ss_hot only and is given here for comparison.
+
+At ff, typ, typ, 85 C, 3.0 V and 1.08 V the operating point of the settle deck's transient fails gmin and
+source stepping, and ngspice falls back to a transient operating point. The bias block and vref are then
+still moving during the run (vth drifts by 21 mV over the 1.64 us), so the plate drifts with them during
+dump and the 861 ns do not describe the circuit. The driver counts this run as failed.
+
 Open items
 ----------
 
-- The noise row is missed at every corner, because the replica term of the estimate is 1215 to 1340 e. The
-  plate noise against ``in`` is set mostly by the bias block's temperature-flat branch (``xpq``, ``xof``,
-  ``xmg``) and its core, carried by ``ib_flat`` into the replica's level shift. It does not come from the
-  integrator.
-- The integrator's own noise is about 195 e, above the 130 e of the budget. Without the replica term the
-  estimate at ss_hot is 448 e against 450 e.
-- The comparator load is a capacitor until ``ip/comparator.sp`` exists.
+- The figures in the Results table above are from the first cut with a 4 pF readout capacitor and the first
+  replica. The sign-off run gives the present ones (README).
 
 Design notes
 ------------
@@ -222,3 +280,9 @@ place found a false operating point with ``out_fast`` at the rail.
 ``in`` driven through ``vref``, and the removal capacitance as the change of that figure with dump closed. The
 plate noise is taken against ``in``, because slow motion of the input node reaches the plate through the
 replica and cancels in the packet.
+
+**Readout filter.** With the replica's noise brought down, the amplifier term of the noise estimate was 232 e
+at ss_hot with a 50 kohm and 8 pF filter, and the total 446 e against 450 e. Halving the resistor raised the
+term to 269 e. A 100 kohm resistor brings it to 201 e (``signoff sim signoff/rotiq.toml noise --corner
+ss_hot``, extracted core), at the cost of a later residual read, so the channel bench reads 4.4 us after the
+current stops.

@@ -11,8 +11,8 @@ Array plan
 ~~~~~~~~~~
 
 The cell is a grid of sites, 11 columns of 4.1 um by 8 rows of 3.85 um. The site pitch follows the trim unit's
-side (1.62 um) with fixed margins of 2.48 um across and 2.23 um up, and every place inside a site is given from
-the unit's edges or centre. The outer ring of sites holds dummy units. The four main units (5.9 um MIM squares)
+side (1.64 um) with fixed margins of 2.48 um across and 2.23 um up, and every place inside a site is given from
+the unit's edges or centre. The outer ring of sites holds dummy units. The four main units (5.36 um MIM squares)
 are placed as two blocks of two on either side of a centre channel. The 32 trim sites surround them, in the rows
 above and below the main units and in the two columns on each side. Each bit takes pairs of sites that are
 point images about the array centre, so the centroids of bits 1 to 4 lie exactly at the centre. Bit 0 is a
@@ -38,7 +38,7 @@ No device size was changed from the netlist.
 Unit cell
 ~~~~~~~~~
 
-A trim unit is one cell, placed unchanged at all 32 sites. It contains the 1.62 um MIM square, its
+A trim unit is one cell, placed unchanged at all 32 sites. It contains the 1.64 um MIM square, its
 bottom-plate switch (``sg13_hv_nmos``, w 0.5 um, l 0.45 um) beside it and a substrate tap on the avss rail
 at the foot of the site. The switch drain reaches the bottom plate through a via stack and a Metal5 tab, and
 the source goes straight down to the rail. The gate is brought up on Metal1 across the five trim tracks of the
@@ -163,8 +163,8 @@ Resistors
 ~~~~~~~~~
 
 ``xdrop`` and ``xmultiply`` are chains of straight 0.5 um rppd stripes in series, drawn by the PCell's serial
-segments at a 1.4 um pitch, with 6 stripes of 56 um for the drop and 8 of 55.25 um for the multiplier. LVS
-merges each chain into one resistor of the netlist's 336 um and 442 um. A bent PCell was not used, because the
+segments at a 1.4 um pitch, with 6 stripes of 67.5 um for the drop and 8 of 55.25 um for the multiplier. LVS
+merges each chain into one resistor of the netlist's 405 um and 442 um. A bent PCell was not used, because the
 PCell's l is the length of one stripe and the kit's model adds the bends to (b + 1) times l, so bends would
 need other l and b values in the schematic. ``xload_out`` is a single 48 um stripe of 1 um. The two chains
 meet at ``held``, and every head that leaves the block is at its right end.
@@ -272,12 +272,12 @@ bench yet.
      - LVS
      - Wiring (fF)
    * - removal
-     - 1585.2
+     - 1600.2
      - no errors
      - match
      - 333.3
    * - replica
-     - 12307
+     - 13500
      - no errors
      - match
      - 215.7
@@ -294,6 +294,11 @@ because the two caps then sit in parallel on two switches.
 
 Design failures
 ---------------
+
+TopMetal1 notch between the main units
+   With the main units shrunk to 5.36 um, the plate straps that cross both units of a column left a 1.2 um
+   notch of TopMetal1 in the gap between them (TM1.b, 1.64 um). The gap between the two units' top plates is
+   now filled with TopMetal1, which is the plate net on both sides.
 
 Ideal capacitors in the schematic
    LVS refused the removal netlist because it held the plate's 8 fF wire estimate, an ideal capacitor that

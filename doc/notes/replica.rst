@@ -112,3 +112,58 @@ Operating point of the gigaohm filter
    A filtered sink gate hung on about 5 Gohm. The operating point then needed a start value, and without one
    the replica and noise benches fell into the transient fallback at ss_hot and ff_hot, with ``vpre`` 0.4 V
    off. The gate-source multiplier needs no filter.
+
+Crossings
+---------
+
+``make crossings`` runs ``benches/replica.sp`` once at each crossing of the specification's ranges that the
+sign-off corners leave out. These are schematic runs of every block, with the kit's corner files for each
+crossing. A crossing is given as MOS, rppd and MIM corner, temperature, AVDD and DVDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - V_ls (V)
+     - ``in`` (V)
+     - ``vpre`` (V)
+     - in - vth (V)
+   * - ff, typ, typ, 85 C, 3.0 V, 1.08 V
+     - 1.640, see below
+     - 1.876
+     - 0.236
+     - 0.952
+   * - ss, typ, typ, -20 C, 3.6 V, 1.08 V
+     - 1.941
+     - 2.179
+     - 0.238
+     - 1.105
+   * - ss, bcs, wcs, 27 C, 3.3 V, 1.2 V
+     - 1.981
+     - 2.246
+     - 0.265
+     - 1.131
+   * - ff, wcs, bcs, 27 C, 3.3 V, 1.2 V
+     - 1.661
+     - 1.902
+     - 0.241
+     - 0.946
+   * - tt, bcs, wcs, 27 C, 3.3 V, 1.2 V
+     - 1.869
+     - 2.135
+     - 0.265
+     - 1.063
+   * - tt, wcs, bcs, 27 C, 3.3 V, 1.2 V
+     - 1.775
+     - 2.014
+     - 0.239
+     - 1.015
+
+Where the operating point converges, V_ls spans 1.661 to 1.981 V. ss and rppd bcs both raise it, and ff and
+rppd wcs both lower it, so it is highest at ss with rppd bcs and lowest at ff with rppd wcs.
+
+At ff, typ, typ, 85 C, 3.0 V and 1.08 V the operating point fails gmin and source stepping and ngspice falls
+back to a transient one. vref is then still rising during the run (1.848 V at 1 ns and 1.876 V at 1 us in a
+hand run of the same deck), so that row is not a DC figure and the driver counts the run as failed. A hand
+run of the same deck at that crossing with DVDD 1.32 V converges and gives V_ls = 1.696 V with ``in`` at
+1.970 V.
