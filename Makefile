@@ -35,8 +35,9 @@ overload: deps rtl
 headroom: deps
 	$(PYTHON) -m rotiq.headroom
 
-# outside CI: each block's shortest bench at the crossings of the specification's ranges, on the schematic netlists
-crossings: deps rtl
+# outside CI: each block's shortest bench at the crossings of the specification's ranges, with the drawn core extracted
+crossings: deps all layout
+	signoff extract signoff/core.toml removal replica
 	$(PYTHON) -m rotiq.crossings
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

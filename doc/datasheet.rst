@@ -13,7 +13,7 @@ current.
 
 Figures below come from ``signoff run signoff/rotiq.toml`` and ``signoff run signoff/core.toml`` (the sign-off
 run named in the README), with the removal array and the replica as their extracted layouts and the other
-blocks as schematics with junction areas and estimated wire loads, and with the sequencer in ``d_cosim``.
+blocks as schematics with junction areas and estimated wire loads, and with the sequencer in ``d_cosim``. The plots were made from that run's folders by ``python3 -m rotiq.plots``.
 
 Pins
 ----
@@ -67,6 +67,8 @@ measurements of the packet, and the 2 uA row is a stretch row.
 The residual settles through the 800 ns readout filter, so it must be read about 4.4 us after the last event
 for 0.1 % of a step.
 
+.. image:: plots/event_1u.png
+
 Performance
 -----------
 
@@ -115,9 +117,20 @@ Performance
      -
      -
      -
+   * - Reconstructed charge error, 1 uA for 5 us (%)
+     - 1
+     - 0.10
+     - 0.40
+     - 0.15
+     - 0.67
 
-The packet bench's flatness, the settle bench and the noise bench use the extracted core. The other rows are
-listed with their runs in the README.
+Every bench that contains the removal array or the replica simulates their extracted netlists. Only the
+start-up row is a schematic of the bias alone. The mismatch run of the channel bench at tt gave 0.59 %,
+0.28 %, 0.16 %, 0.20 % and 0.32 % over the five fixed seeds, with trim codes 13 to 15.
+
+The core bench, the drawn core alone with the bias and phases blocks, gives a packet that changes by 0.067 to
+0.091 % between an event after a long idle (as at 10 nA) and events every 500 ns with the input node 2.3 mV
+higher (as at 1 uA), and by at most 0.076 % at the sequencer's shortest spacing of 17 clocks.
 
 Noise
 -----
@@ -189,6 +202,8 @@ between its corners and the level shift moves +-9.5 % over the independent cross
 temperature and AVDD. Over those 49 crossings the packet at code 14 lies between 417 and 597 fC, and the code
 that each crossing needs lies at least 1.56 steps inside the reach.
 
+.. image:: plots/packet_current.png
+
 Layout
 ------
 
@@ -204,6 +219,11 @@ Limits of use
 
 Switch gates see the full ``avdd`` of up to 3.6 V, above the 3.3 V rating of the process. Every switch uses at
 least the rated channel length of its device type.
+
+Before the first event the core bench draws 10.1 to 10.6 pA from the input node at every corner, 85 C
+included. About 4 pA of it is the simulator's 1 Tohm shunts on the nodes that the holding source feeds, and it
+hardly changes with temperature, so the open dump switch's own leakage lies below what the bench resolves. The
+whole figure is 0.1 % of the lowest sensor current of 10 nA.
 
 Bursts that saturate the integrator are not reconstructed, because the input node is no virtual ground during
 their dumps. Of bursts from 0.2 to 4 pC at zero current, each starting just above the threshold, 1 pC is the

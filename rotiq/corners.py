@@ -13,6 +13,8 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.ref
 CONFIG = spice.ROOT / "signoff" / "rotiq.toml"
 LIMITS = spice.ROOT / "signoff" / "rotiq.limits.toml"
 PASSIVE = ("typ", "wcs", "bcs")
+EXTRACTED = spice.ROOT / "build" / "extracted"
+DRAWN = ("removal", "replica")
 
 
 class CornerError(ValueError):
@@ -102,11 +104,12 @@ def spiceinit(folder):
     return {**os.environ, "SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"}
 
 
-def netlist(cells):
-    """The schematic subcircuits of these blocks, with the kit's stdcells."""
+def netlist(cells, drawn=()):
+    """The subcircuits of these blocks with the kit's stdcells: schematics, and for the drawn cells the
+    netlists that `signoff extract signoff/core.toml` leaves in build/extracted."""
     parts = [f".include {STDCELLS}"]
     for cell in cells:
-        path = spice.ROOT / "ip" / f"{cell}.sp"
+        path = EXTRACTED / f"{cell}.spice" if cell in drawn else spice.ROOT / "ip" / f"{cell}.sp"
         if not path.is_file():
             raise CornerError(f"{path} does not exist")
         parts.append(path.read_text())

@@ -186,12 +186,61 @@ precharge and dump are 19.6 ns apart at both edges.
 Every crossing meets the 450 e row, the highest estimate being 429 e at ff, typ, typ, 85 C and 3.0 V. No
 crossing meets the 300 e stretch row.
 
-The channel bench stops at every crossing before it prints a figure, with "1.01e-05 s lies outside the
-waveform". Its read time, the sum of the start, the 5 us of current and the 4.4 us of idle time, comes to
-1.0100000000000002e-05 s in floating point, one rounding step after the last sample that ngspice writes, and
-the read of ``out`` there is refused. This read time is the same at every corner. The transistor runs of the
-bench (calibration, trim check and the 10.1 us channel run) finish at every crossing without an ngspice error
-and without the transient fallback.
+The channel rows come from ``python3 -m rotiq.crossings channel settle replica`` with the drawn core as its
+extracted netlists (``signoff extract signoff/core.toml removal replica``) and the other blocks as schematics,
+the way the sign-off runs simulate it (98 CPU minutes on 4 workers for the three benches).
+
+.. list-table:: Channel bench at the crossings, 1 uA for 5 us (extracted core)
+   :header-rows: 1
+
+   * - Crossing
+     - Trim code
+     - Packet at code 14 (fC)
+     - Trimmed packet (fC)
+     - Count
+     - Charge error (%)
+   * - ff, typ, typ, 85 C, 3.0 V, 1.08 V
+     - 19
+     - 466.7
+     - 499.0
+     - 10
+     - 0.26
+   * - ss, typ, typ, -20 C, 3.6 V, 1.08 V
+     - 10
+     - 534.4
+     - 503.2
+     - 9
+     - 0.58
+   * - ss, bcs, wcs, 27 C, 3.3 V, 1.2 V
+     - 4
+     - 590.6
+     - 504.6
+     - 9
+     - 0.98
+   * - ff, wcs, bcs, 27 C, 3.3 V, 1.2 V
+     - 29
+     - 419.0
+     - 500.6
+     - 10
+     - 0.13
+   * - tt, bcs, wcs, 27 C, 3.3 V, 1.2 V
+     - 7
+     - 557.3
+     - 499.7
+     - 9
+     - 0.03
+   * - tt, wcs, bcs, 27 C, 3.3 V, 1.2 V
+     - 23
+     - 447.4
+     - 500.1
+     - 10
+     - 0.05
+
+Every crossing meets the channel row. At ss with rppd bcs and MIM wcs the operating point of the calibration,
+trim and channel runs fell back to a transient one, so that figure (0.98 %) is not a clean measurement, and
+the trim search settled one code above the best one (504.6 fC). An earlier run with the whole core as
+schematics missed the row at ff with rppd wcs and MIM bcs (5.8 %, code 31 reaching 470.6 fC), because the
+schematic lacks the 30 fF of plate wiring that the drawn array adds and that the trim is sized for.
 
 Design failures
 ---------------

@@ -239,6 +239,10 @@ source stepping, and ngspice falls back to a transient operating point. The bias
 still moving during the run (vth drifts by 21 mV over the 1.64 us), so the plate drifts with them during
 dump and the 861 ns do not describe the circuit. The driver counts this run as failed.
 
+A rerun of the settle bench with the drawn core as its extracted netlists (``python3 -m rotiq.crossings
+channel settle replica``) gives 27.8 to 33.3 ns at the five other crossings, and the same transient fallback
+at ff, typ, typ, 85 C, 3.0 V and 1.08 V (927 ns). That case is listed in ``signoff/pending``.
+
 Open items
 ----------
 

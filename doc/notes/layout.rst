@@ -275,12 +275,12 @@ bench yet.
      - 1600.2
      - no errors
      - match
-     - 333.3
+     - 333.8
    * - replica
      - 13500
      - no errors
      - match
-     - 215.7
+     - 223.8
 
 The areas are signoff's ``removal.area_um2`` and ``replica.area_um2``, and the wiring is ``CELL.wiring_fF``.
 

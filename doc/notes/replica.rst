@@ -167,3 +167,7 @@ back to a transient one. vref is then still rising during the run (1.848 V at 1 
 hand run of the same deck), so that row is not a DC figure and the driver counts the run as failed. A hand
 run of the same deck at that crossing with DVDD 1.32 V converges and gives V_ls = 1.696 V with ``in`` at
 1.970 V.
+
+A rerun with the drawn core as its extracted netlists (``python3 -m rotiq.crossings channel settle replica``)
+converges at every crossing, that one included, where V_ls is 1.695 V. Over the six crossings it spans 1.661
+to 1.981 V.

@@ -18,7 +18,7 @@ rail.
      |  in       |                                          |
      |        [integrator] folded cascode ---------- out_fast -+--> buffer, R_r, C_r --> out (residual)
      |           |                                          |
-     |     [replica]  SF_p + R_ls: vpre = in - V_ls         |
+     |     [replica]  follower chain: vpre = in - V_ls       |
      |           |    SF_t:       vth  = in - 1.0 V  -----> [comparator] -- trip (1.2 V)
      |        vpre                                              |
      |           |                                              v
@@ -30,27 +30,39 @@ rail.
 
 ## Results
 
-Every analog block is transistors, with junction areas and estimated wire loads, and the sequencer acts
-through `d_cosim` in the transient benches. No block is drawn yet, so no figure is from an extracted layout.
-Rows not met or not built are listed in `signoff/pending`.
+Every analog block is transistors with junction areas, and the sequencer acts through `d_cosim` in the
+transient benches. The removal array and the replica are drawn (`layout/core.py`, DRC clean, LVS matched), and
+every bench that uses them simulates their extracted netlists. The other blocks are schematics with estimated
+wire loads. Rows not met or not built are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Packet flatness, 10 nA to 1 uA, after trim | 1 % (0.5 % at tt) | 0.025 % | ss_hot | met, schematic |
-| Flatness with sustained 2 uA (stretch) | 1 % | 7.1 % | tt | missed, stretch |
+| Packet flatness, 10 nA to 1 uA, after trim | 1 % (0.5 % at tt) | 0.116 % (0.097 % at tt) | ss_hot | met, extracted core |
+| Flatness with sustained 2 uA (stretch) | 1 % | 7.4 % | ff_hot | missed, stretch |
 | Packet after trim (model) | 495 to 505 fC | | | model not built |
-| Phase margin, idle, dump and reset | 60 deg min | 73.9 deg | ff_hot | met, schematic |
-| Bias start-up after a 1 us ramp | 10 us | 1.56 us | ss_hot | met, schematic |
-| Removal settling to 0.1 % | 200 ns | 45.6 ns | ss_cold | met, schematic |
-| Noise, 10 us CDS window (.noise estimate) | 450 e rms | 1359 e rms | ss_hot | missed, pending |
-| Power, idle and at 1 uA | 1.1 mW | 0.90 mW | tt | met, schematic |
-| Reconstructed charge, 1 uA for 5 us | 1 % | 0.40 % | ff_hot | met, schematic |
-| The same over five mismatch seeds | 1 % | 0.69 % | tt | met, schematic |
+| Phase margin, idle, dump and reset | 60 deg min | 73.7 deg | ff_hot | met, extracted core |
+| Bias start-up after a 1 us ramp | 10 us | 2.82 us | ss_hot | met, schematic |
+| Removal settling to 0.1 % | 200 ns | 45.7 ns | ss_cold | met, extracted core |
+| Noise, 10 us CDS window (.noise estimate) | 450 e rms | 433 e rms | ss_hot | met, extracted core |
+| Noise (stretch) | 300 e rms | 433 e rms | ss_hot | missed, stretch |
+| Power, idle and at 1 uA | 1.1 mW | 1.03 mW | tt | met, extracted core |
+| Reconstructed charge, 1 uA for 5 us | 1 % | 0.67 % | ff_hot | met, extracted core |
+| The same over five mismatch seeds | 1 % | 0.59 % | tt | met, extracted core |
 | Model against transistors | 1 % | | | model not built |
 | Logic bench and reset test, flow slack and DRC | 0 | | | not built |
+| Trim reach over 49 crossings (project row) | 1 LSB min | 1.56 LSB | ff, rppd wcs, MIM bcs, 85 C | met, extracted core |
+| Core packet at 10 nA and 1 uA spacings (drawn core) | 1 % | 0.091 % | ss_cold | met, extracted |
 
-The figures are from `make test` on a clean clone of this revision before its documentation was written
-(signoff wall time 1605 s on 8 cores), on the schematic netlists. [doc/datasheet.rst](doc/datasheet.rst) has them at every corner.
+The figures are from `bash .ci/run` on a clean clone of this revision before its documentation was written
+(signoff wall time 1594 s on 8 cores, with other simulations sharing the machine).
+[doc/datasheet.rst](doc/datasheet.rst) has them at every corner. Power is from the power bench, whose
+sequencer is stdcell transistors. In the sustained 2 uA run `out_fast` saturates, because one array keeps up
+with about 1.3 uA, so its packets there are not measurements of the packet.
+
+The noise estimate at the worst corner is 202 e from the integrator, buffer, readout filter and vref, 311 e of
+removal kT/C added by hand and 224 e of replica noise held on the plate. The trim steps about 1.45 % of the
+packet, and the packet before trim spans 417 to 597 fC over the crossings, so the trim reaches about -20 % and
++25 % from its typical code 14, wider than the specification's "about +-12 %" (see `signoff/pending`).
 
 Of bursts from 0.2 to 4 pC at zero current, each starting with `out_fast` just above the threshold, the
 largest reconstructed within 1 % is 1 pC at tt and ss_cold, and larger bursts read low (2.0 % at 1.5 pC and
@@ -63,17 +75,21 @@ Two commands set up and run everything on a fresh machine of this kind:
 
 | command | what it does |
 |---|---|
-| `make bench BENCH=packet CORNER=tt` | installs the Python packages, builds the sequencer, and runs the packet bench at one corner |
+| `make bench BENCH=packet CORNER=tt` | installs the Python packages, builds the sequencer and the core layout, and runs the packet bench at one corner |
 | `make test` | pytest of the measurements, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` and the sign-off wall time |
 
 Other targets: `make trim CORNER=ss_hot` prints the trim code and the packet before and after trim at that
 corner, and `make bench BENCH=NAME CORNER=NAME` runs any bench of `signoff/rotiq.toml` at one corner.
 `make overload` runs the overload bench outside CI on 4 workers, with its runs in `build/overload`.
+`make headroom` sweeps the integrator's gain and buffer error against `out_fast` at two crossings, `make
+crossings` runs each block's shortest bench at the crossings outside the sign-off corners, `make layout`
+draws the core into `build/layout`, and `make layout-plot` renews the layout pictures in `doc/plots`.
 
 ## Tools
 
-The project needs ngspice 45 with its XSPICE `d_cosim` and the Icarus shim, Icarus Verilog, Yosys, the IHP
-SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and scipy, and `signoff`, the project's sign-off tool.
+The project needs ngspice 45 with its XSPICE `d_cosim` and the Icarus shim, Icarus Verilog, Yosys, KLayout
+with the kit's PCells, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and scipy, and `signoff`, the
+project's sign-off tool, which runs the kit's DRC and its own LVS and extraction.
 `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the pending list `signoff/pending`.
 
@@ -85,6 +101,7 @@ failing item is on the pending list `signoff/pending`.
 | `rtl/` | the sequencer in SystemVerilog, its testbench, and the Yosys script onto sg13g2_stdcell |
 | `benches/` | ngspice decks of the benches |
 | `rotiq/` | Python measurements, the trim search and the command benches |
+| `layout/` | the KLayout script that draws the removal array and the replica, and its picture script |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest of the measurements, with `cases/`, `fixtures/` and the planted faults in `faults/` |
 | `doc/` | datasheet, design review record and design notes |
