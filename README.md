@@ -53,8 +53,8 @@ wire loads. Rows not met or not built are listed in `signoff/pending`.
 | Trim reach over 49 crossings (project row) | 1 LSB min | 1.56 LSB | ff, rppd wcs, MIM bcs, 85 C | met, extracted core |
 | Core packet at 10 nA and 1 uA spacings (drawn core) | 1 % | 0.091 % | ss_cold | met, extracted |
 
-The figures are from `bash .ci/run` on a clean clone of this revision before its documentation was written
-(signoff wall time 1594 s on 8 cores, with other simulations sharing the machine).
+The figures are from `bash .ci/run` on a clean clone of revision 14792f7, which differs from this one only in
+this paragraph (signoff wall time 1199 s on 8 cores).
 [doc/datasheet.rst](doc/datasheet.rst) has them at every corner. Power is from the power bench, whose
 sequencer is stdcell transistors. In the sustained 2 uA run `out_fast` saturates, because one array keeps up
 with about 1.3 uA, so its packets there are not measurements of the packet.
