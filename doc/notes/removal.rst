@@ -14,7 +14,8 @@ is on, so it needs no boost and adds no charge that depends on the signal.
 Precharge (``xmpre``) is an NMOS to ``vpre``, which sits 0.25 to 0.4 V above avss. Dump (``xmdump``) is a PMOS
 to ``in``, which sits near 2.1 V, driven by ``dump_hb``. ``pre_hb`` and ``dump_h`` are not used.
 
-The drawn cell adds about 30 fF of plate wiring to the schematic's capacitance, so the main units are sized
+The drawn cell adds about 30 fF of plate wiring to the schematic's capacitance (the core bench at tt gives 460 fC at
+code 14 on the schematic and 502 fC extracted, ``signoff sim signoff/core.toml core``), so the main units are sized
 for the extracted array. The typical packet sits at code 14.
 
 Trim
