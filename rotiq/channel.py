@@ -22,7 +22,7 @@ def main():
     try:
         _, _, folder = spice.environment()
         dvdd = trim.dvdd()
-        # trimmed at its own 1 uA, where the calibration event is the one at code 16
+        # trimmed at its own 1 uA, where the calibration event is the one at the typical code
         calibration, first = event.calibrate(folder, dvdd, trim.MIDDLE)
         code, before = trim.search(folder, dvdd, calibration, CURRENT, first)
         stop = START + DURATION + IDLE
