@@ -31,8 +31,6 @@ module sequencer #(
     logic start;
     state_t state;
     logic [TIMER_BITS-1:0] timer;
-    logic count_enable;
-    logic count_clk;
 
     // reset release
     always_ff @(posedge clk or negedge rst_n) begin
@@ -98,24 +96,17 @@ module sequencer #(
         end
     end
 
-    // counter clock gate
-    // the counter flops take most of the clock power and change once an event, so their clock runs only on start
-    always_latch begin
-        if (!clk)
-            count_enable <= start;
-    end
-
-    assign count_clk = clk & count_enable;
-
     // event counter
-    always_ff @(posedge count_clk or negedge reset_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             count <= '0;
             ovf <= 1'b0;
-        end else if (count == '1)
-            ovf <= 1'b1;
-        else
-            count <= count + 1'b1;
+        end else if (start) begin
+            if (count == '1)
+                ovf <= 1'b1;
+            else
+                count <= count + 1'b1;
+        end
     end
 
 endmodule
