@@ -20,7 +20,7 @@ xcomparator_bias ib_cmp ib_cmp 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8
 * the integrator holds in at vref plus its offset at the current in question; here a source with
 * 1 kohm does, and the charge it delivers during an event is the packet
 ehold hold_level 0 vref 0 1
-voffset hold_level hold_source {in_offset}
+voffset hold_source hold_level {in_offset}
 vmeasure hold_source hold_sense 0
 rhold hold_sense in 1k
 csense in 0 1p

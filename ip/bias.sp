@@ -30,6 +30,7 @@ xpfc fb vpc pf avdd sg13_hv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.7u pd=10.7u
 xmf1 fb fa avss avss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ its vgs sits across xrf
 xmf2 vqc fb fa avss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.7u pd=8.7u
 xrf fa avss avss rppd w=0.5u l=845u $ 1.5 uA, weight of the falling part
+xcf fb avss cap_cmim w=8u l=8u $ about 100 fF, dominant pole of the loop through xmf1 and xmf2, which rings at 40 MHz without it
 
 * flat sum
 xmg vqc vn avss avss sg13_hv_nmos w=2.66u l=4u as=0.904p ad=0.904p ps=6u pd=6u $ 0.8 uA, weight of the rising part

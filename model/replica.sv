@@ -1,0 +1,33 @@
+`timescale 1ns/1ps
+
+// follower chain: vpre and vth track the input node with their own gains, vpre through the held node's lag
+module replica_model #(
+    parameter real STEP_NS = 0.5
+) (
+    input  logic tick,
+    input  real  v_in,
+    output real  vpre,
+    output real  vth
+);
+
+    real step;
+    real v_in_op, vpre_op, vth_op;
+    real tracking, tracking_th, tau_held;
+
+    initial begin
+        step = STEP_NS * 1e-9;
+        if (!($value$plusargs("v_in_op=%f", v_in_op) &&
+              $value$plusargs("vpre_op=%f", vpre_op) && $value$plusargs("vth_op=%f", vth_op) &&
+              $value$plusargs("tracking=%f", tracking) && $value$plusargs("tracking_th=%f", tracking_th) &&
+              $value$plusargs("tau_held=%f", tau_held)))
+            $fatal(1, "replica_model: a parameter is missing");
+        vpre = vpre_op;
+        vth = vth_op;
+    end
+
+    always @(posedge tick) begin
+        vpre = vpre + (vpre_op + tracking * (v_in - v_in_op) - vpre) * (1.0 - $exp(-step / tau_held));
+        vth = vth_op + tracking_th * (v_in - v_in_op);
+    end
+
+endmodule
