@@ -30,8 +30,9 @@ xfrontend in out avdd 0 dvdd 0 trim4 trim3 trim2 trim1 trim0 pre dump rst trip f
 cout out 0 50f
 ctrip trip 0 5f
 
-* without a hint the operating point fails at ss_hot, and the transient that replaces it leaves the gigaohm
-* vref filter about 0.1 V low and still moving
+* at the sign-off reltol of 1e-4 the operating point fails at ss_hot, and the transient that replaces it leaves
+* the gigaohm vref filter about 0.1 V low and still moving; 1e-3 converges at every corner, as in the event deck
+.option reltol=1e-3
 .nodeset v(xfrontend.vref)=2.1 v(in)=2.1 v(xfrontend.out_fast)=2.1
 
 .save v(in) v(out) v(xfrontend.out_fast) v(xfrontend.vref)

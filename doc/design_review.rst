@@ -27,7 +27,7 @@ First review
        reach is -16 % and +15 %, wider than the "about +-12 %" of the specification, because the MIM moves
        +-10 % between the cap corners on its own.
      - ``replica`` bench (``replica.v_ls`` at every corner, a stretch row); ``packet.q_pretrim_fc`` and
-       ``packet.code`` at every corner. The model's ``packet_trimmed`` row is not built yet.
+       ``packet.code`` at every corner; the model's ``packet_trimmed`` row and ``model.packet_pretrim_fc`` at every corner.
    * - DR-2
      - **Removal noise counted once per event.** The plate is sampled when precharge opens and again when dump
        opens.
@@ -97,12 +97,12 @@ First review
      - The open dump switch leaks up to about 0.1 nA at 85 C.
      - minor
      - Stated in the datasheet, calibrated at 1 uA.
-     - Datasheet leakage figure (not written yet).
+     - ``core`` bench (``core.leak_pa`` at ss_hot and ff_hot), the datasheet's leakage figure.
    * - DR-15
      - 3.6 V gate drive exceeds the 3.3 V rating.
      - minor
      - Rated lengths, stated in the datasheet.
-     - Datasheet (not written yet).
+     - ``make stress``, the datasheet's stress figures.
    * - DR-16
      - DVDD 1.08 V with AVDD 3.6 V at ss and cold was missing from the crossings.
      - minor
@@ -233,7 +233,7 @@ first cut's figures. Two cases were also found by simulating the first cut.
        during the dumps, so the packets removed in saturation differ from the trimmed packet.
      - serious
      - None in this architecture. The burst range is measured and stated. On the present replica, whose
-       tracking gain is about 0.6, bursts above 1 pC read low rather than high.
+       tracking gain is 0.34 to 0.38, bursts above 1 pC read low rather than high.
      - ``make overload``, recorded in the channel note, and the README's burst range.
    * - DR-29
      - **The trim stepped unevenly at its major carries**, because an open unit floats and keeps part of its
@@ -247,4 +247,59 @@ first cut's figures. Two cases were also found by simulating the first cut.
      - One trim at room temperature drifts over temperature.
      - minor
      - None needed, because the specification trims at each corner. The drift is stated.
-     - Datasheet drift figure (not written yet).
+     - ``make drift``, the datasheet's drift figure.
+
+Review of the model, logic and measurement runs
+-----------------------------------------------
+
+The model, the logic bench, the flow and the datasheet's measurement runs were worked through against the
+specification once they ran. The cases below were found by those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-31
+     - **The bias block rings at about 40 MHz after a disturbance.** A 10 fC kick on the high-impedance node
+       ``fb`` of the loop through xmf1 and xmf2 grew to 0.7 V peak to peak at every corner and never died out,
+       and in longer transient runs it started by itself.
+     - serious
+     - About 100 fF of MIM on ``fb`` (``xcf``) makes it the dominant pole of that loop. The kick then dies
+       out within 100 ns, and the start-up time is unchanged.
+     - ``bias_kick`` bench, project row ``bias_ringing`` at every corner.
+   * - DR-32
+     - **The counter's clock gate was a latch and an AND gate**, which the flow cannot time as a clock gate.
+     - serious
+     - The kit's ``sg13g2_lgcp_1`` gates the counter clock. A behavioural copy stands in for it in Icarus.
+     - ``flow`` bench (setup and hold slack at slow and fast with 5 % derate), logic bench.
+   * - DR-33
+     - The phases block's level shifters overshoot when a dvdd input falls. At AVDD 3.6 V their outputs reach
+       about 3.74 V and their pmos gates see up to 4.19 V, 0.9 V above the 3.3 V rating.
+     - moderate
+     - None yet. The stress is measured and stated in the datasheet.
+     - ``make stress``.
+   * - DR-34
+     - The replica's follower chain tracks the input node with a gain of 0.34 to 0.38, not 0.6 as its note
+       said, so an input drift moves the packet more than budgeted (0.08 % for 2.3 mV).
+     - minor
+     - The note and DR-28 are corrected. The flatness rows are met with this gain.
+     - ``make fixed-precharge``, the model bench's ``tracking`` parameter at every corner.
+   * - DR-35
+     - The front-end block run of the model lost its operating point at ss_hot and ff_hot, and the transient
+       that replaced it left vref about 0.1 V low and moving, which gave a 4 % wrong feedback capacitance.
+     - serious
+     - The deck runs at reltol 1e-3, as the event deck does, with a nodeset near the reference, and the fit
+       reads the output against vref. It converges at all four corners.
+     - Model bench (``model.c_f_eff_ff`` at every corner).
+   * - DR-36
+     - The packets of the core run do not add up at code 31, which lies 9 to 10 fC below the sum of its single
+       bits, so a least-squares fit over all codes bent every bit weight.
+     - moderate
+     - Code 31 checks the fit and does not enter it. Every other event is met within 0.03 fC.
+     - Model bench (``model.fit_misfit_fc``, ``model.check_code31_fc``).
+

@@ -7,7 +7,7 @@ from pathlib import Path
 from . import model, spice
 
 MODEL = ("model/integrator.sv", "model/replica.sv", "model/removal.sv", "model/comparator.sv", "model/channel.sv",
-         "rtl/sequencer.sv")
+         "rtl/sequencer.sv", "rtl/sim/sg13g2_lgcp_1.sv")
 BENCHES = {"logic_tb": "model/logic_tb.sv", "reset_tb": "model/reset_tb.sv"}
 PARAMETERS = spice.ROOT / "model" / "typical.args"
 FOLDER = spice.ROOT / "build" / "logic"

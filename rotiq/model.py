@@ -16,7 +16,7 @@ FRONTEND_DECK = "benches/model_frontend.sp"
 CORE_DECK = "benches/model_core.sp"
 COMPARATOR_DECK = "benches/comparator.sp"
 SOURCES = ("model/integrator.sv", "model/replica.sv", "model/removal.sv", "model/comparator.sv", "model/channel.sv",
-           "model/channel_tb.sv", "rtl/sequencer.sv")
+           "model/channel_tb.sv", "rtl/sequencer.sv", "rtl/sim/sg13g2_lgcp_1.sv")
 BUILT = spice.ROOT / "build" / "model" / "channel_tb.vvp"
 
 # frontend run
@@ -31,10 +31,12 @@ SATURATION_FLAT = 20e-3
 READ_FIT = (400e-9, 2000e-9)
 
 # core run: event times, codes and input steps
-EVENTS = (1e-6, 2e-6, 3e-6, 4e-6, 5e-6, 6e-6, 7e-6, 8e-6, 18e-6, 28e-6)
+EVENTS = (1e-6, 2e-6, 3e-6, 4e-6, 5e-6, 6e-6, 7e-6, 8e-6, 13e-6, 18e-6)
 CODES = (0, 1, 2, 4, 8, 16, 31, 14, 14, 14)
 EVENT_WINDOW = 400e-9
-INPUT_STEP = (8.5e-6, 18.45e-6)
+# code 31 lies about 9 fC below the sum of its single bits, so it checks the fit and does not enter it
+CHECKS = (31,)
+INPUT_STEP = (8.5e-6, 12.95e-6)
 
 # comparator deck's slope on its fast fall, V/s
 COMPARATOR_SLOPE = 2e6
@@ -234,15 +236,17 @@ def event_packets(table):
     return np.array(packets), np.array(shifts)
 
 
-def fit_removal(packets, shifts, codes=CODES):
+def fit_removal(packets, shifts, codes=CODES, checks=CHECKS):
     """C_sw at code 0, each trim bit's capacitance and the charge injected, by least squares on
-    packet = V_ls * (C_0 + sum of set bits) + Q_inject."""
+    packet = V_ls * (C_0 + sum of set bits) + Q_inject, over every event but the check codes."""
     packets, shifts = np.asarray(packets, dtype=float), np.asarray(shifts, dtype=float)
     if packets.shape != shifts.shape or packets.size != len(codes):
         raise ModelError(f"{len(codes)} codes need as many packets and level shifts")
     if not (np.all(np.isfinite(packets)) and np.all(np.isfinite(shifts)) and np.all(shifts > 0)):
         raise ModelError("a packet or level shift is not a finite positive number")
-    bits = np.array([[(code >> bit) & 1 for bit in range(5)] for code in codes], dtype=float)
+    used = np.array([code not in checks for code in codes])
+    packets, shifts = packets[used], shifts[used]
+    bits = np.array([[(code >> bit) & 1 for bit in range(5)] for code, keep in zip(codes, used) if keep], dtype=float)
     matrix = np.column_stack([shifts, bits * shifts[:, None], np.ones_like(shifts)])
     if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
         raise ModelError("the codes and levels do not separate every trim bit and the injected charge")
@@ -405,7 +409,8 @@ def main():
                                        parameters={"vth": replica["vth_op"]})
         packets, shifts = event_packets(core)
         fit = Fit(fit_integrator(frontend), replica, fit_removal(packets, shifts), fit_comparator(comparator_figures))
-        misfit = np.abs(removal_packets(fit.removal, shifts) - packets).max()
+        misfit = removal_packets(fit.removal, shifts) - packets
+        kept = [code not in CHECKS for code in CODES]
 
         # trim search on the model
         pretrim = model_packet(fit.values, trim.MIDDLE)
@@ -433,7 +438,8 @@ def main():
     print(f"code = {code}")
     print(f"packet_pretrim_fc = {pretrim * 1e15:.4f}")
     print(f"packet_trimmed_fc = {trimmed * 1e15:.4f}")
-    print(f"fit_misfit_fc = {misfit * 1e15:.3f}")
+    print(f"fit_misfit_fc = {np.abs(misfit[kept]).max() * 1e15:.3f}")
+    print(f"check_code31_fc = {misfit[CODES.index(31)] * 1e15:.3f}")
     print(f"c_f_eff_ff = {fit.integrator['c_f_eff'] * 1e15:.4f}")
     print(f"v_ls_v = {fit.replica['v_in_op'] - fit.replica['vpre_op']:.5f}")
     print(f"count_model = {int(record.figures['count'])}")

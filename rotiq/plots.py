@@ -1,4 +1,4 @@
-"""Datasheet plots from the run folders of a signoff run: packet against sensor current, and one event."""
+"""Datasheet plots from the run folders of a signoff run: packet against sensor current, one event, the noise spectrum."""
 
 import sys
 from pathlib import Path
@@ -60,6 +60,20 @@ def event_plot(folder, path, corner="tt"):
     figure.savefig(path)
 
 
+def noise_plot(folder, path):
+    figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=110)
+    for corner in CORNERS:
+        table = spice.read_table(folder / "noise" / corner / "noise_out.txt")
+        frequency = table["frequency"]
+        axes.loglog(frequency, table["onoise_spectrum"] * 1e6, label=corner)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("noise at out (uV/rtHz)")
+    axes.set_title("noise at out, zero current, .noise estimate")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/rotiq/spec")
     target = Path("doc/plots")
@@ -67,6 +81,7 @@ def main():
     try:
         packet_plot(folder, target / "packet_current.png")
         event_plot(folder, target / "event_1u.png")
+        noise_plot(folder, target / "noise_out.png")
     except (FileNotFoundError, KeyError, spice.SimulationError) as error:
         sys.exit(f"plots failed: {error}")
 

@@ -8,6 +8,8 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS := $(STDCELL)/spice/sg13g2_stdcell.spice
 
 IVERILOG := iverilog -g2012 -Wall
+# Icarus takes the kit's clock gate from a behavioural copy, since it cannot read the kit's Verilog
+SIM_CELLS := $(RTL)/sim/sg13g2_lgcp_1.sv
 YOSYS := yosys
 
 .PHONY: all vvp synth test clean
@@ -23,11 +25,11 @@ test: $(BUILD)/rtl/sequencer_tb.vvp
 	grep -q "^[1-9][0-9]* passed, 0 failed$$" $(BUILD)/rtl/sequencer_tb.log
 
 # d_cosim loads the first top module it finds, so the sequencer must be the only one
-$(BUILD)/rtl/sequencer.vvp: $(RTL)/sequencer.sv
+$(BUILD)/rtl/sequencer.vvp: $(RTL)/sequencer.sv $(SIM_CELLS)
 	mkdir -p $(@D)
-	$(IVERILOG) -s sequencer -o $@ $<
+	$(IVERILOG) -s sequencer -o $@ $^
 
-$(BUILD)/rtl/sequencer_tb.vvp: $(RTL)/sequencer.sv $(RTL)/sequencer_tb.sv
+$(BUILD)/rtl/sequencer_tb.vvp: $(RTL)/sequencer.sv $(SIM_CELLS) $(RTL)/sequencer_tb.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -s sequencer_tb -o $@ $^
 

@@ -31,6 +31,7 @@ module sequencer #(
     logic start;
     state_t state;
     logic [TIMER_BITS-1:0] timer;
+    logic count_clk;
 
     // reset release
     always_ff @(posedge clk or negedge rst_n) begin
@@ -96,17 +97,20 @@ module sequencer #(
         end
     end
 
+    // counter clock gate
+    // the counter flops take most of the clock power and change once an event, so the kit's latch clock
+    // gate passes them only the edge on which an event starts
+    sg13g2_lgcp_1 count_gate (.CLK(clk), .GATE(start), .GCLK(count_clk));
+
     // event counter
-    always_ff @(posedge clk or negedge reset_n) begin
+    always_ff @(posedge count_clk or negedge reset_n) begin
         if (!reset_n) begin
             count <= '0;
             ovf <= 1'b0;
-        end else if (start) begin
-            if (count == '1)
-                ovf <= 1'b1;
-            else
-                count <= count + 1'b1;
-        end
+        end else if (count == '1)
+            ovf <= 1'b1;
+        else
+            count <= count + 1'b1;
     end
 
 endmodule

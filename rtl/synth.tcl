@@ -4,6 +4,8 @@ set liberty $::env(LIBERTY)
 set cells $::env(CELLS)
 set out $::env(OUT)
 
+# the kit cells that the RTL instantiates stay blackboxes
+read_liberty -lib $liberty
 read_slang $::env(RTL) --top sequencer
 hierarchy -check -top sequencer
 synth -top sequencer -flatten -nofsm

@@ -140,6 +140,15 @@ Integration error in hand runs
   drifting by 3 % over 100 us after a 20 ns ramp, with every node voltage constant. With
   ``method=gear reltol=1e-4``, as signoff sets them, the current settles in under 1 us.
 
+Ringing of the vgs-over-r loop
+  The loop through xmf1 and xmf2 closes on ``fb``, a node that only the cascoded xpf source and the two
+  gates load. A 10 fC kick on ``fb`` grew into a 40 MHz oscillation of 0.7 V peak to peak at every corner,
+  and in the core deck it started by itself after about 1 us, with 30 mV on ``ib_flat``. None of the
+  earlier benches ran long enough after a disturbance to show it. About 100 fF of MIM from ``fb`` to avss
+  (``xcf``, 8 um by 8 um) now sets the loop's dominant pole, and the ``bias_kick`` bench shows the kick
+  gone within 100 ns at every corner. The cap changes no DC level and leaves the start-up time as it was
+  (2.65 us at ss_cold).
+
 Open items
 ----------
 

@@ -117,7 +117,7 @@ pre and rst come from flops with an inverter behind them, because the kit has no
 Clock gating
 ~~~~~~~~~~~~
 
-The counter and ovf are clocked through a latch and an AND gate that pass only the clock edge on which an event starts. The latch is transparent while clk is low, and start changes only after the rising edge, so the gated clock has no runt pulse. Without the gate the netlist drew 37 uW at tt, over the 30 uW budget.
+The counter and ovf are clocked through the kit's latch clock gate ``sg13g2_lgcp_1``, which passes only the clock edge on which an event starts. Its latch is transparent while clk is low, and start changes only after the rising edge, so the gated clock has no runt pulse. The flow and OpenSTA see the cell as an integrated clock gate and time its enable. Icarus cannot read the kit's Verilog models, so ``rtl/sim/sg13g2_lgcp_1.sv`` stands in for the cell in every simulation, and synthesis and the flow take the kit cell itself. Without the gate the first netlist drew 37 uW at tt, over the 30 uW budget.
 
 Build
 -----
@@ -142,7 +142,7 @@ Build
 
 The synthesis script is ``rtl/synth.tcl``. Yosys's ``write_spice`` knows no supply pins, so the script reads blackbox modules in the kit's pin order without VDD and VSS, and then appends dvdd and dvss to every instance. This relies on every cell in ``sg13g2_stdcell.spice`` having its supplies last.
 
-The synthesised netlist holds 87 cells (1818 um2), of which 25 are sg13g2_dfrbpq_1 flops and one is the sg13g2_dlhq_1 latch of the clock gate.
+The synthesised netlist holds 85 cells (1800 um2), of which 25 are sg13g2_dfrbpq_1 flops and one is the sg13g2_lgcp_1 clock gate.
 
 Co-simulation wrapper
 ---------------------
@@ -278,12 +278,59 @@ Sequence bench
      - 19.47
      - 3
 
+Logic bench and reset test
+--------------------------
+
+``python3 -m rotiq.logic`` (the ``logic`` bench, ``make logic``) runs two Icarus benches around the channel model of ``model/`` with the parameters fitted at tt (``model/typical.args``), so that the sequencer sees trips from the model's comparator and its removals act on the model's integrator.
+
+``model/logic_tb.sv`` checks on every clock, 1 ns after the rising edge, that precharge and dump are never closed together, that dump closes exactly one clock after precharge opens and stays closed N_DUMP clocks, that precharge closes one clock after dump opens and stays closed at least N_PRE clocks, that events are at least 16 clocks apart, that the count moves by one at each event start and never otherwise, that ovf is set only at a full count, and that no output is unknown. A low rst_n must clear every output at once. Around these checks it runs 1 uA for 5 us, a reset during a dump, en dropped during a dump with the output held below threshold, back-to-back trips at 2 uA (which must reach the 16-clock spacing), a trip forced high on a rising clock edge (the event must start two or three clocks later), and a count at 1.4 uA through 4095 to ovf, with removals going on after it. It prints ``failures``, and a watchdog at 3 ms of simulated time fails a bench that does not finish.
+
+``model/reset_tb.sv`` asserts rst_n at power-up with en unknown, releases it while en is still unknown, then runs events and resets once more. It counts unknown output bits at 263 samples and prints ``reset_unknowns``. The kit's Verilog models do not compile in Icarus 13 (``ifnone`` with an edge-sensitive path), so the reset test runs on the RTL, not on the gate netlist.
+
+.. list-table:: Logic bench, signoff sim at commit 6d726ab
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - checks
+     - 392167
+   * - events
+     - 4128
+   * - failures
+     - 0
+   * - reset_unknowns
+     - 0
+
+The planted fault ``tests/faults/dump_before_precharge.patch`` closes dump on the start clock and opens precharge a clock later. The logic bench then fails 20627 checks (run by hand on a patched copy).
+
+Flow
+----
+
+``python3 -m rotiq.flow`` (the ``flow`` bench, ``make flow``) runs the stock OpenROAD flow in ``$FLOW_HOME`` on ``rtl/sequencer.sv`` to detailed routing, with the settings in ``flow/config.mk``: both the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of the kit, clock tree clusters of 8, the routing tracks on the cell grid, and timing repair after the tree with the SDC read again (``flow/post_cts.tcl``). The routed design is then timed with OpenSTA at each corner alone, after RC extraction, with a 5 % derate on cells and nets (``flow/timing.tcl``). All folders lie under ``build/flow``.
+
+The SDC (``flow/sequencer.sdc``) sets the 50 MHz clock and gives rst_n, en and trip half the period, because they reach only synchroniser flops. It makes no hold check from them, and it gives every output 10 ns for the level shifters.
+
+.. list-table:: Flow, python3 -m rotiq.flow with the kit's clock gate
+   :header-rows: 1
+
+   * - Corner
+     - Setup slack (ns)
+     - Hold slack (ns)
+   * - slow
+     - 8.79
+     - 0.34
+   * - fast
+     - 9.43
+     - 0.08
+
+Detailed routing leaves no violation. The worst hold path ends at the ``dump`` output at the fast corner. The flow takes about one minute on two cores.
+
 Design notes
 ------------
 
 **Unsynchronised enable.** The first cut used en directly in the start condition. An en edge near the clock could set state but not pre, which leads to dump closing while precharge is still closed. en now enters the trip synchroniser.
 
-**Logic power.** The first netlist had 28 flops on the free-running clock and drew 37.0 uW at tt (31.1 uW idle). The counter clock is now gated, rst is taken from the reset flop and en shares the trip synchroniser. The result is 20.8 uW with a trip every 400 ns and 14.3 uW idle.
+**Logic power.** The first netlist had 28 flops on the free-running clock and drew 37.0 uW at tt (31.1 uW idle). The counter clock is now gated (first with a latch and an AND gate, which the flow could not time, now with the kit's sg13g2_lgcp_1), rst is taken from the reset flop and en shares the trip synchroniser. The result is 20.8 uW with a trip every 400 ns and 14.3 uW idle.
 
 **Yosys SPICE output.** ``write_spice`` wrote the top module without a ``.subckt`` line while it carried the top attribute, and it named bus bits ``count.N``. The script clears the attribute before writing and renames the nets.
 

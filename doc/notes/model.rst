@@ -55,4 +55,4 @@ Limits
 
 The model holds no noise and no mismatch. In saturation the input node is not bounded by the supplies, so records with the output saturated for microseconds describe the charge balance, not the node's level.
 
-The packets of the core run do not add up bit by bit. The steps of single bits at tt are 7.3, 13.0, 29.7, 57.2 and 115.9 fC, and code 31 lies 10.4 fC below their sum, so the linear fit leaves up to 2.1 fC at a code (``model.fit_misfit_fc``). The model's packet at a code can therefore differ from the transistors' by that much, which is below half a trim step.
+The packets of the core run add up bit by bit except at code 31. At tt the single bits add 6.8, 13.6, 29.2, 57.9 and 115.4 fC to the packet at code 0, and code 14 lies within 0.1 fC of the sum of its three bits, but code 31 lies 9.3 fC below the sum of all five. The least-squares fit therefore leaves code 31 out and reports it as a check (``model.check_code31_fc``, 8.7 to 9.9 fC at the four corners), and it meets every other event within 0.03 fC (``model.fit_misfit_fc``). Near code 31 the model's packet lies above the transistors' by up to that amount.

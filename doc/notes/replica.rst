@@ -40,8 +40,11 @@ reach the plate through a resistor. The output follower's load is a resistor, be
 0.4 V above avss and leaves no room for a sink that is quieter than it. The threshold follower carries 8 uA
 from ``ib_gm`` and gives ``vth`` about 1.04 V below ``in``.
 
-The followers have their bodies at avss, so the chain tracks the input node with a gain of about 0.6. An input
-drift of 2.3 mV from 10 nA to 1 uA moves the packet by about 0.05 %. The replica draws about 65 uA.
+The followers have their bodies at avss, so the chain tracks the input node with a gain of only 0.34 to 0.38
+(the model bench's input steps of the core at the four corners, and 0.34 from ``make fixed-precharge`` at tt).
+The packet therefore moves 18.2 fC for 100 mV on the input node, against 27.5 fC with the input follower's gate
+on vref, and an input drift of 2.3 mV from 10 nA to 1 uA moves it by about 0.08 %. The replica draws about
+65 uA.
 
 After a dump, closing precharge shares 500 fC onto ``vpre``. The 5 pF decoupling limits the step to about
 0.1 V, and the follower restores ``vpre`` within the six clocks before the next precharge opens. The core
@@ -81,7 +84,7 @@ Three designs were measured against the +-3 % before this one was kept:
 Every chain that starts with an NMOS gate on ``in`` and ends in an NMOS follower on ``vpre`` carries at least
 one net threshold voltage, which moves about +-55 mV between ss and ff. The bias currents follow the rppd
 sheet, so each strongly inverted follower moves another 20 to 30 mV between rppd corners, and vref itself moves
-from 1.89 to 2.28 V between corners, of which a tracking gain of 0.6 passes 40 % into V_ls. A level shift within
+from 1.89 to 2.28 V between corners, of which a tracking gain of about 0.36 passes 64 % into V_ls. A level shift within
 +-3 % needs a reference that follows neither the MOS nor the rppd corner, such as a bandgap, which is not a
 block of this channel. The gigaohm-filtered version was dropped because its operating point fell into the
 transient fallback at ss_hot and ff_hot.

@@ -1,0 +1,35 @@
+import pytest
+
+from rotiq import results
+
+
+def test_worst_against_a_maximum_is_the_largest_in_either_order():
+    assert results.worst([0.2, 0.6, 0.1], "at most 1") == 0.6
+    assert results.worst([0.1, 0.6, 0.2][::-1], "at most 1") == 0.6
+
+
+def test_worst_against_a_minimum_is_the_smallest_in_either_order():
+    assert results.worst([74.5, 73.7, 74.1], "at least 60") == 73.7
+    assert results.worst([74.1, 73.7, 74.5], "at least 60") == 73.7
+
+
+def test_values_gather_mismatch_samples_under_their_corner(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nmismatch,tt sample 1,0.5,%,schematic\n"
+                    "mismatch,tt sample 2,0.3,%,schematic\nflatness,ff_hot,0.08,%,schematic\n")
+    found = results.values(path)
+    assert found[("mismatch", "tt")] == [0.5, 0.3]
+    assert found[("flatness", "ff_hot")] == [0.08]
+
+
+@pytest.mark.parametrize("text", ["row,where,value\nflatness,tt,fast\n", "name,corner\nflatness,tt\n"])
+def test_values_refuse_a_garbled_file(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(results.ResultsError):
+        results.values(path)
+
+
+def test_table_refuses_a_row_without_any_value():
+    with pytest.raises(results.ResultsError, match="flatness"):
+        results.table([("flatness", "packet.flatness_pct", "at most 1", "%", False)], {}, "a run")

@@ -78,18 +78,29 @@ Two commands set up and run everything on a fresh machine of this kind:
 | `make bench BENCH=packet CORNER=tt` | installs the Python packages, builds the sequencer and the core layout, and runs the packet bench at one corner |
 | `make test` | pytest of the measurements, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` and the sign-off wall time |
 
-Other targets: `make trim CORNER=ss_hot` prints the trim code and the packet before and after trim at that
-corner, and `make bench BENCH=NAME CORNER=NAME` runs any bench of `signoff/rotiq.toml` at one corner.
-`make overload` runs the overload bench outside CI on 4 workers, with its runs in `build/overload`.
-`make headroom` sweeps the integrator's gain and buffer error against `out_fast` at two crossings, `make
-crossings` runs each block's shortest bench at the crossings outside the sign-off corners, `make layout`
-draws the core into `build/layout`, and `make layout-plot` renews the layout pictures in `doc/plots`.
+Other targets run outside CI and record what they print:
+
+| target | what it does |
+|---|---|
+| `make trim CORNER=ss_hot` | the trim code and the packet before and after trim at one corner, on transistors |
+| `make bench BENCH=NAME CORNER=NAME` | any bench of `signoff/rotiq.toml` at one corner |
+| `make logic` | the sequencer's self-checking bench and reset test around the model |
+| `make flow` | the sequencer through the stock OpenROAD flow, timed at the slow and fast corners |
+| `make model-args` | the model bench at tt, whose fitted parameters it writes to `model/typical.args` |
+| `make records` | linearity from 10 nA to 2 uA, bursts from 0.2 to 4 pC and a count to `ovf`, on the model, with plots |
+| `make overload` | bursts and `en` held low on transistors (schematic core), in `build/overload` |
+| `make drift` | the packet from -20 to 85 C at the code trimmed at 27 C, extracted core |
+| `make fixed-precharge` | the packet against the input node level with the replica and with a fixed-precharge variant |
+| `make stress` | the largest gate, drain and bulk voltages of every 3.3 V device over one event at AVDD 3.6 V |
+| `make headroom`, `make crossings` | the integrator's headroom, and each block's shortest bench at the crossings of the corners |
+| `make layout`, `make layout-plot` | the core layout into `build/layout`, and its pictures in `doc/plots` |
 
 ## Tools
 
-The project needs ngspice 45 with its XSPICE `d_cosim` and the Icarus shim, Icarus Verilog, Yosys, KLayout
-with the kit's PCells, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and scipy, and `signoff`, the
-project's sign-off tool, which runs the kit's DRC and its own LVS and extraction.
+The project needs ngspice 45 with its XSPICE `d_cosim` and the Icarus shim, Icarus Verilog, Yosys with
+`read_slang`, KLayout with the kit's PCells, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, the IHP SG13G2
+kit under `$PDK_ROOT`, Python 3 with numpy, scipy and matplotlib, and `signoff`, the project's sign-off tool,
+which runs the kit's DRC and its own LVS and extraction.
 `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the pending list `signoff/pending`.
 
@@ -98,9 +109,11 @@ failing item is on the pending list `signoff/pending`.
 | folder | contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block, and the `frontend` and `channel` levels above them |
-| `rtl/` | the sequencer in SystemVerilog, its testbench, and the Yosys script onto sg13g2_stdcell |
+| `rtl/` | the sequencer in SystemVerilog, its testbench, the Yosys script onto sg13g2_stdcell, and a behavioural copy of the kit's clock gate for Icarus |
+| `model/` | the real-number SystemVerilog model of the channel, its record bench, the logic bench and reset test, and the fitted parameters at tt |
+| `flow/` | the OpenROAD flow settings, SDC and timing script of the sequencer |
 | `benches/` | ngspice decks of the benches |
-| `rotiq/` | Python measurements, the trim search and the command benches |
+| `rotiq/` | Python measurements, the model fit and trim search, and the command benches |
 | `layout/` | the KLayout script that draws the removal array and the replica, and its picture script |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest of the measurements, with `cases/`, `fixtures/` and the planted faults in `faults/` |
