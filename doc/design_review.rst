@@ -297,9 +297,10 @@ specification once they ran. The cases below were found by those runs.
        reads the output against vref. It converges at all four corners.
      - Model bench (``model.c_f_eff_ff`` at every corner).
    * - DR-36
-     - The packets of the core run do not add up at code 31, which lies 9 to 10 fC below the sum of its single
-       bits, so a least-squares fit over all codes bent every bit weight.
-     - moderate
-     - Code 31 checks the fit and does not enter it. Every other event is met within 0.03 fC.
-     - Model bench (``model.fit_misfit_fc``, ``model.check_code31_fc``).
-
+     - **The trim bits do not add up.** With bit 4 set, bits 2 and 3 add about 10 % less than alone, so a
+       model fitted to single bits missed code 31 by 9 fC and code 23 by 4 fC. At ff_hot, whose trimmed code
+       is 23, the model then read the packet 4.5 fC high and agreed with the transistors within only 0.96 %.
+     - serious
+     - The model carries a pair term for each lower bit with bit 4, fitted from codes 17, 18, 20 and 24. On
+       the 32 codes at ff_hot it then misses none by more than 0.51 fC. Code 31 stays out of the fit as a check.
+     - Model bench (``model.fit_misfit_fc``, ``model.check_code31_fc``, ``model.agreement_pct`` at ff_hot).

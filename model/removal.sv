@@ -17,6 +17,8 @@ module removal_model #(
     real step;
     real c_zero, c_bit[5];
     real c_bit0, c_bit1, c_bit2, c_bit3, c_bit4;
+    real c_pair[4];
+    real c_pair0, c_pair1, c_pair2, c_pair3;
     real q_inject, tau_switch;
 
     real c_sw, v_plate, moved;
@@ -28,9 +30,12 @@ module removal_model #(
               $value$plusargs("c_bit0=%f", c_bit0) && $value$plusargs("c_bit1=%f", c_bit1) &&
               $value$plusargs("c_bit2=%f", c_bit2) && $value$plusargs("c_bit3=%f", c_bit3) &&
               $value$plusargs("c_bit4=%f", c_bit4) && $value$plusargs("q_inject=%f", q_inject) &&
+              $value$plusargs("c_pair0=%f", c_pair0) && $value$plusargs("c_pair1=%f", c_pair1) &&
+              $value$plusargs("c_pair2=%f", c_pair2) && $value$plusargs("c_pair3=%f", c_pair3) &&
               $value$plusargs("tau_switch=%f", tau_switch)))
             $fatal(1, "removal_model: a parameter is missing");
         c_bit = '{c_bit0, c_bit1, c_bit2, c_bit3, c_bit4};
+        c_pair = '{c_pair0, c_pair1, c_pair2, c_pair3};
         v_plate = vpre;
         i_plate = 0.0;
         packet = 0.0;
@@ -42,6 +47,11 @@ module removal_model #(
         for (int bit_index = 0; bit_index < 5; bit_index++)
             if (trim[bit_index])
                 c_sw = c_sw + c_bit[bit_index];
+
+        // an open bit 4 unit changes what its neighbours add
+        for (int bit_index = 0; bit_index < 4; bit_index++)
+            if (trim[4] && trim[bit_index])
+                c_sw = c_sw + c_pair[bit_index];
 
         moved = 0.0;
         if (dump) begin

@@ -31,12 +31,12 @@ SATURATION_FLAT = 20e-3
 READ_FIT = (400e-9, 2000e-9)
 
 # core run: event times, codes and input steps
-EVENTS = (1e-6, 2e-6, 3e-6, 4e-6, 5e-6, 6e-6, 7e-6, 8e-6, 13e-6, 18e-6)
-CODES = (0, 1, 2, 4, 8, 16, 31, 14, 14, 14)
+EVENTS = tuple(time * 1e-6 for time in (1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 17, 22))
+CODES = (0, 1, 2, 4, 8, 16, 17, 18, 20, 24, 31, 14, 14, 14)
 EVENT_WINDOW = 400e-9
-# code 31 lies about 9 fC below the sum of its single bits, so it checks the fit and does not enter it
+# code 31 checks the fit and does not enter it
 CHECKS = (31,)
-INPUT_STEP = (8.5e-6, 12.95e-6)
+INPUT_STEP = (12.5e-6, 16.95e-6)
 
 # comparator deck's slope on its fast fall, V/s
 COMPARATOR_SLOPE = 2e6
@@ -237,26 +237,35 @@ def event_packets(table):
 
 
 def fit_removal(packets, shifts, codes=CODES, checks=CHECKS):
-    """C_sw at code 0, each trim bit's capacitance and the charge injected, by least squares on
-    packet = V_ls * (C_0 + sum of set bits) + Q_inject, over every event but the check codes."""
+    """C_sw at code 0, each trim bit's capacitance, what each lower bit adds with bit 4 set, and the charge
+    injected, by least squares on packet = V_ls * C_sw(code) + Q_inject over every event but the check codes."""
     packets, shifts = np.asarray(packets, dtype=float), np.asarray(shifts, dtype=float)
     if packets.shape != shifts.shape or packets.size != len(codes):
         raise ModelError(f"{len(codes)} codes need as many packets and level shifts")
     if not (np.all(np.isfinite(packets)) and np.all(np.isfinite(shifts)) and np.all(shifts > 0)):
         raise ModelError("a packet or level shift is not a finite positive number")
     used = np.array([code not in checks for code in codes])
-    packets, shifts = packets[used], shifts[used]
-    bits = np.array([[(code >> bit) & 1 for bit in range(5)] for code, keep in zip(codes, used) if keep], dtype=float)
-    matrix = np.column_stack([shifts, bits * shifts[:, None], np.ones_like(shifts)])
+    rows = [[shift * weight for weight in terms(code)] + [1.0] for shift, code, keep in zip(shifts, codes, used) if keep]
+    matrix = np.array(rows)
     if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
-        raise ModelError("the codes and levels do not separate every trim bit and the injected charge")
-    solution, *_ = np.linalg.lstsq(matrix, packets, rcond=None)
-    found = {"c_zero": solution[0], "q_inject": solution[6]}
-    found.update({f"c_bit{bit}": solution[1 + bit] for bit in range(5)})
+        raise ModelError("the codes and levels do not separate every trim bit, bit 4's pairs and the injected charge")
+    solution, *_ = np.linalg.lstsq(matrix, packets[used], rcond=None)
+    found = dict(zip(TERMS, solution[:-1]))
+    found["q_inject"] = solution[-1]
     if found["c_zero"] <= 0 or any(found[f"c_bit{bit}"] <= 0 for bit in range(5)):
         raise ModelError(f"a fitted capacitance is not positive: {found}")
     found["tau_switch"] = TAU_SWITCH
     return {name: float(value) for name, value in found.items()}
+
+
+# C_sw(code) = c_zero + the set bits + c_pairN for each lower bit N set together with bit 4, because an open
+# bit 4 unit changes what its neighbours add
+TERMS = ("c_zero", *(f"c_bit{bit}" for bit in range(5)), *(f"c_pair{bit}" for bit in range(4)))
+
+
+def terms(code):
+    bits = [(code >> bit) & 1 for bit in range(5)]
+    return [1, *bits, *(bits[4] * bits[bit] for bit in range(4))]
 
 
 def removal_packets(removal, shifts, codes=CODES):
@@ -366,7 +375,7 @@ def predicted_code(values, target=trim.TARGET):
 
 
 def capacitance(removal, code):
-    return removal["c_zero"] + sum(removal[f"c_bit{bit}"] for bit in range(5) if (code >> bit) & 1)
+    return sum(removal[name] * weight for name, weight in zip(TERMS, terms(code)))
 
 
 def trim_search(packet_at, start, target=trim.TARGET):

@@ -101,10 +101,26 @@ def table(config_rows, found, run):
     return "\n".join(lines) + "\n"
 
 
+def markdown(config_rows, found):
+    """One line a row with its worst figure over the corners, for the README."""
+    lines = ["| Row | Limit | Worst | Unit | Where | From |", "|---|---|---|---|---|---|"]
+    for name, figure, limit, unit, stretch in config_rows:
+        present = {corner: found[(name, corner)] for corner in CORNERS if (name, corner) in found}
+        if not present:
+            raise ResultsError(f"row {name} has no value in the run")
+        picks = {corner: worst(numbers, limit) for corner, numbers in present.items()}
+        ranked = sorted(picks.items(), key=lambda item: item[1])
+        corner, value = ranked[0] if limit.startswith("at least") and "at most" not in limit else ranked[-1]
+        label = name + (" (stretch)" if stretch else "")
+        lines.append(f"| {label} | {limit} | {value:.4g} | {unit} | {corner} | {SOURCES.get(figure.split('.')[0], EXTRACTED)} |")
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", required=True, help="the run, as the table's source line names it")
     parser.add_argument("--folder", default=str(spice.ROOT / "build" / "signoff"))
+    parser.add_argument("--markdown", action="store_true", help="print the README's table as well")
     arguments = parser.parse_args()
     try:
         config_rows, found = [], {}
@@ -112,6 +128,8 @@ def main():
             config_rows += rows(config)
             found.update(values(Path(arguments.folder) / name / "spec" / "values.csv"))
         OUTPUT.write_text(table(config_rows, found, arguments.run))
+        if arguments.markdown:
+            print(markdown(config_rows, found))
     except (ResultsError, OSError) as error:
         sys.exit(f"results failed: {error}")
     print(f"wrote {OUTPUT.relative_to(spice.ROOT)}")

@@ -4,7 +4,9 @@ import pytest
 from rotiq import model
 
 REMOVAL = {"c_zero": 220e-15, "c_bit0": 4e-15, "c_bit1": 8.1e-15, "c_bit2": 16.3e-15, "c_bit3": 32e-15,
-           "c_bit4": 64.5e-15, "q_inject": 3e-15}
+           "c_bit4": 64.5e-15, "c_pair0": -0.1e-15, "c_pair1": -0.3e-15, "c_pair2": -1.6e-15, "c_pair3": -2.8e-15,
+           "q_inject": 3e-15}
+LEVELS = [1.82] * 12 + [1.95, 1.68]
 
 
 def synthetic_packets(shifts):
@@ -12,14 +14,14 @@ def synthetic_packets(shifts):
 
 
 def test_removal_fit_recovers_known_capacitances():
-    shifts = np.array([1.82] * 8 + [1.95, 1.68])
+    shifts = np.array(LEVELS)
     found = model.fit_removal(synthetic_packets(shifts), shifts)
     for name, value in REMOVAL.items():
         assert found[name] == pytest.approx(value, rel=1e-6, abs=1e-20)
 
 
 def test_removal_fit_does_not_depend_on_the_order_of_the_events():
-    shifts = np.array([1.82] * 8 + [1.95, 1.68])
+    shifts = np.array(LEVELS)
     packets = synthetic_packets(shifts)
     order = np.arange(len(model.CODES))[::-1]
     found = model.fit_removal(packets[order], shifts[order], codes=[model.CODES[index] for index in order])
@@ -34,7 +36,7 @@ def test_removal_fit_needs_two_levels_to_separate_the_injection():
 
 @pytest.mark.parametrize("garble", ["nan", "short", "negative"])
 def test_removal_fit_refuses_garbled_input(garble):
-    shifts = np.array([1.82] * 8 + [1.95, 1.68])
+    shifts = np.array(LEVELS)
     packets = synthetic_packets(shifts)
     if garble == "nan":
         packets[3] = np.nan
@@ -112,3 +114,11 @@ def test_parameter_file_is_read_and_a_garbled_line_fails(tmp_path):
     bad.write_text("+c_f_eff=5e-13\ngain 7500\n")
     with pytest.raises(model.ModelError, match="bad.args:2"):
         model.load(bad)
+
+
+def test_removal_fit_leaves_the_check_code_out():
+    shifts = np.array(LEVELS)
+    packets = synthetic_packets(shifts)
+    packets[model.CODES.index(31)] += 9e-15
+    found = model.fit_removal(packets, shifts)
+    assert found["c_pair3"] == pytest.approx(REMOVAL["c_pair3"], rel=1e-6)

@@ -14,7 +14,7 @@ so at equilibrium the node moves by -x / A, and with the output clipped it takes
 
 The replica (``replica.sv``) gives vpre = vpre_op + g (v_in - v_in_op) through a first-order lag tau_held, the held node of the follower chain, and vth = vth_op + g_th (v_in - v_in_op) without lag.
 
-The removal array (``removal.sv``) has C_sw = C_0 plus the capacitance of each set trim bit. While precharge is closed its plate settles to vpre, and while dump is closed to v_in, both with tau_switch. The charge that flows in the dump is taken from the input node, and the switches' own charge Q_inject is taken once an event. The packet is therefore C_sw (v_in - vpre) + Q_inject with the levels of that moment.
+The removal array (``removal.sv``) has C_sw = C_0 plus the capacitance of each set trim bit, plus a pair term for each lower bit that is set together with bit 4. While precharge is closed its plate settles to vpre, and while dump is closed to v_in, both with tau_switch. The charge that flows in the dump is taken from the input node, and the switches' own charge Q_inject is taken once an event. The packet is therefore C_sw (v_in - vpre) + Q_inject with the levels of that moment.
 
 The comparator (``comparator.sv``) trips when out_fast - vth falls below the offset, releases above the offset plus the hysteresis, and passes its decision after a transport delay.
 
@@ -34,7 +34,7 @@ The model bench (``python3 -m rotiq.model``) makes three block runs at its corne
      - a 1 uA ramp (C_f_eff, A), 500 fC steps up and down (tau, slew), 2 uA into saturation low and back into saturation high (out_low, out_high, C_total), and the readout (tau_read, offset)
    * - core with the bias
      - ``benches/model_core.sp``
-     - events at codes 0, 1, 2, 4, 8, 16, 31 and 14 with the input held at vref, then at code 14 after input steps of +0.2 V and -0.2 V (C_0, each bit, Q_inject by least squares, g, g_th and tau_held from the first step)
+     - events at codes 0, 1, 2, 4, 8, 16, 17, 18, 20, 24, 31 and 14 with the input held at vref, then at code 14 after input steps of +0.2 V and -0.2 V (C_0, each bit, the pair terms and Q_inject by least squares, g, g_th and tau_held from the first step)
    * - comparator
      - ``benches/comparator.sp``
      - offset, hysteresis and delay at the threshold level of the core run
@@ -55,4 +55,4 @@ Limits
 
 The model holds no noise and no mismatch. In saturation the input node is not bounded by the supplies, so records with the output saturated for microseconds describe the charge balance, not the node's level.
 
-The packets of the core run add up bit by bit except at code 31. At tt the single bits add 6.8, 13.6, 29.2, 57.9 and 115.4 fC to the packet at code 0, and code 14 lies within 0.1 fC of the sum of its three bits, but code 31 lies 9.3 fC below the sum of all five. The least-squares fit therefore leaves code 31 out and reports it as a check (``model.check_code31_fc``, 8.7 to 9.9 fC at the four corners), and it meets every other event within 0.03 fC (``model.fit_misfit_fc``). Near code 31 the model's packet lies above the transistors' by up to that amount.
+The trim bits do not add up exactly. At ff_hot, where every code was run once on the core (46 s on six workers), bits 2 and 3 add 25.5 and 50.5 fC alone but 22.6 and 45.6 fC with bit 4 set, and a fit of single bits alone misses code 31 by 8.8 fC and code 23 by 3.9 fC. A likely cause, which was not checked, is that the floating bottom plate of an open unit couples to its neighbours, and bit 4's 16 units neighbour most of the others. With the four pair terms, fitted from codes 17, 18, 20 and 24, the same fit predicts all 32 codes within 0.51 fC. Code 31 is left out of the fit and printed as a check (``model.check_code31_fc``), and ``model.fit_misfit_fc`` is the largest miss of the events that enter it.
