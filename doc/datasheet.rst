@@ -1,19 +1,19 @@
 rotiq datasheet
 ===============
 
-rotiq is one charge-removal integrating pixel channel on IHP SG13G2. The sensor current is integrated on a
-500 fF MIM feedback capacitor. When the integrator output falls to its threshold, a removal capacitor that was
-precharged to a level-shifted copy of the input node is connected to the input node and removes a packet of
-500 fC, and a 12-bit counter adds one. The collected charge is the count times the packet plus the residual,
-read at ``out``.
+rotiq is one charge-removal integrating pixel channel for a hybrid X-ray imaging chip on IHP SG13G2. The sensor
+current is integrated on a 500 fF MIM feedback capacitor. When the integrator output falls to its threshold, a
+removal capacitor that was precharged below the input node is connected to the input node and removes a
+packet of 500 fC, and a 12-bit counter adds one. The collected charge is the count times the packet plus the
+residual, read at ``out``, so the full well is 4095 packets (2.05 nC).
 
-The precharge level ``vpre`` and the comparator threshold ``vth`` both follow the input node through source
-followers. When the input node drifts with current, both move with it, so the packet does not depend on the
-current.
+The precharge level ``vpre`` and the comparator threshold ``vth`` are both level-shifted copies of the input
+node, taken by a source-follower replica (dynamic thresholding). When the input node drifts with current or
+with a burst, the precharge and the threshold move with it, and nothing in the packet path refers to a fixed
+rail. The replica tracks the input node with a gain of 0.34 to 0.38, so the packet moves 18 fC for 100 mV on
+the input node instead of 27.5 fC with a fixed precharge (Dynamic thresholding, below).
 
-Figures below come from ``signoff run signoff/rotiq.toml`` and ``signoff run signoff/core.toml`` (the sign-off
-run named in the README), with the removal array and the replica as their extracted layouts and the other
-blocks as schematics with junction areas and estimated wire loads, and with the sequencer in ``d_cosim``. The plots were made from that run's folders by ``python3 -m rotiq.plots``.
+.. image:: plots/event_1u.png
 
 Pins
 ----
@@ -23,121 +23,303 @@ Pins
 
    * - Pin
      - Direction
+     - Level
      - Function
    * - ``in``
      - inout
-     - input node, held near 2.1 V; the sensor current flows into it
+     - about 2.1 V
+     - input node; the sensor current flows into it
    * - ``out``
      - output
+     - 0 to 3.2 V
      - residual after the 800 ns readout filter
    * - ``avdd``, ``avss``
      - supply
-     - 3.0 to 3.6 V analog supply
+     - 3.0 to 3.6 V
+     - analog supply
    * - ``dvdd``, ``dvss``
      - supply
-     - 1.08 to 1.32 V logic supply
+     - 1.08 to 1.32 V
+     - logic supply
    * - ``clk``
      - input
-     - 50 MHz clock, 1.2 V logic
+     - dvdd
+     - 50 MHz clock
    * - ``rst_n``
      - input
-     - low: integrator reset closed, counter cleared, precharge closed
+     - dvdd
+     - low closes the integrator reset, clears the counter and ovf, and closes the precharge
    * - ``en``
      - input
-     - high: events may start; low: an event in progress finishes
+     - dvdd
+     - high lets events start; an event in progress when it falls finishes
    * - ``trim[4:0]``
      - input
-     - removal capacitor trim, binary, code 14 is nominal
+     - dvdd
+     - removal capacitor trim, binary; code 14 is typical
    * - ``count[11:0]``
      - output
-     - number of removal events, saturates at 4095
+     - dvdd
+     - removal events since reset, saturating at 4095
    * - ``ovf``
      - output
-     - set by an event that arrives at a count of 4095
+     - dvdd
+     - set by an event that finds the count at 4095, cleared only by reset
 
 Operation
 ---------
 
 A synchronised trip starts an event while ``en`` is high and the sequencer is idle. Precharge opens, dump
-closes one clock later for 8 clocks, dump opens, and precharge closes one clock later and stays closed for
-6 clocks before the next event may start. One event takes 19 clocks (380 ns), so one array keeps up with
-about 1.3 uA. Above that ``out_fast`` saturates, so the packets of the sustained 2 uA run are not
-measurements of the packet, and the 2 uA row is a stretch row.
+closes one clock later for 8 clocks, dump opens, and precharge closes one clock later and stays closed for 6
+clocks before the next event may start. An isolated event takes 19 clocks (380 ns) from the threshold
+crossing, and back-to-back events follow every 16 clocks (320 ns). One array keeps up with about 1.47 uA on
+transistors. Above that ``out_fast`` saturates, so the sustained 2 uA row is a stretch row.
 
-The residual settles through the 800 ns readout filter, so it must be read about 4.4 us after the last event
-for 0.1 % of a step.
-
-.. image:: plots/event_1u.png
+The counter adds one at each event. At 4095 it holds, the next event sets ``ovf``, and removals go on, so the
+front end stays in range. The residual settles through the 800 ns readout filter and must be read about 4.4 us
+after the last event for 0.1 % of a step. The collected charge is then the count times 500 fC plus C_f,eff
+(500 fF at tt) times the fall of ``out`` since the start.
 
 Performance
 -----------
 
-.. list-table:: Sign-off rows
+Every row of the specification and of the project is listed below at every corner, from the sign-off run
+named in the README. The last column says where each figure comes from. Transistor benches simulate the
+removal array and the replica as their extracted layouts and the other blocks as schematics with junction
+areas and estimated wire loads, with the sequencer in ``d_cosim``. The model rows come from the real-number
+model fitted at each corner to block runs of that corner. A row judged at tt alone runs its own corners
+(trim_reach, flow) or has none (logic).
+
+.. include:: results.rst
+
+.. list-table:: Corners
    :header-rows: 1
 
-   * - Row
-     - Limit
+   * - Corner
+     - MOS
+     - AVDD (V)
+     - DVDD (V)
+     - Temperature (C)
+     - Resistor, MIM, HBT
+   * - tt
+     - tt
+     - 3.3
+     - 1.2
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 3.0
+     - 1.08
+     - -20
+     - wcs
+   * - ss_hot
+     - ss
+     - 3.0
+     - 1.08
+     - 85
+     - wcs
+   * - ff_hot
+     - ff
+     - 3.6
+     - 1.32
+     - 85
+     - bcs
+
+.. image:: plots/packet_current.png
+
+Model
+-----
+
+The real-number model (``model/``, the model design note) is the integrator, replica, removal array and
+comparator in SystemVerilog around the sequencer itself, in Icarus. At each corner the model bench fits it to
+three block runs of that corner (the front end without the sequencer, the core with the bias at single trim
+bits and three input levels, and the comparator), runs the trim search on the model, and then integrates 1 uA
+for 5 us on the model and on the transistor channel at the same code.
+
+.. list-table:: Model bench at each corner
+   :header-rows: 1
+
+   * - Figure
      - tt
      - ss_cold
      - ss_hot
      - ff_hot
-   * - Packet flatness, 10 nA to 1 uA, after trim (%)
-     - 1 (0.5 at tt)
-     - 0.097
-     - 0.115
-     - 0.116
-     - 0.082
-   * - Phase margin, lowest of idle, dump and reset (deg)
-     - 60 min
-     - 73.9
-     - 74.4
-     - 74.5
-     - 73.7
-   * - Bias start-up after a 1 us ramp (us)
-     - 10
-     - 2.53
-     - 2.65
-     - 2.82
-     - 2.41
-   * - Removal settling to 0.1 % (ns)
-     - 200
-     -
-     - 45.7
-     - 34.6
-     -
-   * - Noise estimate, 10 us CDS window (e rms)
-     - 450
-     - 390
-     - 363
-     - 433
-     - 430
-   * - Power, idle and at 1 uA, the larger (mW)
-     - 1.1
-     - 1.03
-     -
-     -
-     -
-   * - Reconstructed charge error, 1 uA for 5 us (%)
-     - 1
-     - 0.10
-     - 0.40
-     - 0.15
-     - 0.67
+   * - Trim code on the model
+     - 14
+     - 6
+     - 7
+     - 23
+   * - Packet at code 14 (fC)
+     - 500.92
+     - 563.94
+     - 558.77
+     - 445.05
+   * - Packet after trim (fC)
+     - 500.92
+     - 497.98
+     - 501.15
+     - 497.62
+   * - Code 31 check (fC)
+     - 0.36
+     - 0.41
+     - 0.38
+     - 0.33
+   * - C_f,eff (fF)
+     - 500.2
+     - 549.4
+     - 549.7
+     - 450.5
+   * - V_ls (V)
+     - 1.8209
+     - 1.8927
+     - 1.8752
+     - 1.7637
+   * - Count, model and transistors
+     - 9, 9
+     - 9, 9
+     - 9, 9
+     - 10, 10
+   * - Charge, model (pC)
+     - 4.9878
+     - 5.0132
+     - 4.9852
+     - 5.0193
+   * - Charge, transistors (pC)
+     - 4.9943
+     - 5.0188
+     - 4.9921
+     - 5.0334
+   * - Agreement (%)
+     - 0.129
+     - 0.113
+     - 0.137
+     - 0.280
 
-Every bench that contains the removal array or the replica simulates their extracted netlists. Only the
-start-up row is a schematic of the bias alone. The mismatch run of the channel bench at tt gave 0.59 %,
-0.28 %, 0.16 %, 0.20 % and 0.32 % over the five fixed seeds, with trim codes 13 to 15.
+The trim code that the model finds is the one that the packet bench finds on transistors at three corners,
+and one lower at ff_hot, where codes 23 and 24 lie 2.4 and 3.8 fC either side of 500 fC on the model. The
+model fits every core event within 0.04 fC and misses the check at code 31 by at most 0.41 fC. The model has
+no noise and no mismatch, and it does not bound the input node at the supplies, so in saturation its figures
+describe the charge balance only.
 
-The core bench, the drawn core alone with the bias and phases blocks, gives a packet that changes by 0.067 to
-0.091 % between an event after a long idle (as at 10 nA) and events every 500 ns with the input node 2.3 mV
-higher (as at 1 uA), and by at most 0.076 % at the sequencer's shortest spacing of 17 clocks.
+Trim
+----
+
+The packet is C_sw(code) times the level shift, and the 5-bit binary trim sets C_sw. One trim step is
+about 1.45 % of the packet, with code 14 typical. Every trim unit has its own bottom-plate switch.
+
+.. list-table:: Trim at 100 nA, packet bench, transistors
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Packet at code 14 (fC)
+     - 500.0
+     - 562.9
+     - 557.8
+     - 444.1
+   * - Code
+     - 14
+     - 6
+     - 7
+     - 24
+   * - Packet after trim (fC)
+     - 500.1
+     - 497.1
+     - 500.1
+     - 502.7
+
+The packet bench trims on transistors at 100 nA, with one event at code 14 and one at a computed code, and the
+model bench trims on the model (Model, above). Both trim at the corner itself.
+
+Over the 49 independent crossings of MOS, rppd, MIM, temperature and AVDD (``trim_reach`` bench) the packet at
+code 14 lies between 416.8 and 596.5 fC, because the MIM moves +-10 % between its corners and the level shift
+moves between 1.651 and 1.997 V (+-9.5 %). The code that each crossing needs lies at least 1.56 steps inside
+the reach, whose ends at codes 0 and 31 are about -20 % and +25 % from code 14. That is wider than the
+specification's "about +-12 %", which the MIM's own spread already exceeds. The steps at the major carries lie
+within 0.94 to 1.28 of the mean step at the four corners.
+
+With one trim at 27 C (code 14 at tt, AVDD 3.3 V, 501.7 fC), the packet of the core with the bias stays
+between 501.4 and 504.1 fC from -20 to 85 C, a drift of 0.27 % (``make drift``, extracted core).
+
+.. list-table:: Drift with one trim at 27 C, make drift
+   :header-rows: 1
+
+   * - Temperature (C)
+     - -20
+     - 0
+     - 27
+     - 50
+     - 85
+   * - Packet at code 14 (fC)
+     - 504.05
+     - 502.78
+     - 501.71
+     - 501.38
+     - 501.46
+   * - Level shift (V)
+     - 1.8292
+     - 1.8245
+     - 1.8207
+     - 1.8192
+     - 1.8194
+
+Dynamic thresholding
+--------------------
+
+``make fixed-precharge`` compares the replica with a variant whose input follower has its gate on ``vref``
+instead of ``in``, so that ``vpre`` is fixed. The input node was held at vref plus offsets through 1 kohm at tt,
+with one event at each level, on the schematic replica in both cases.
+
+.. list-table:: Packet against the input node, tt, make fixed-precharge
+   :header-rows: 1
+
+   * - Input node offset (mV)
+     - Replica (fC)
+     - Fixed precharge (fC)
+   * - -200
+     - 463.50
+     - 445.86
+   * - -100
+     - 482.85
+     - 473.34
+   * - -50
+     - 492.30
+     - 487.10
+   * - 0
+     - 501.56
+     - 500.86
+   * - +2.3
+     - 501.98
+     - 501.49
+   * - +50
+     - 510.62
+     - 514.62
+   * - +100
+     - 519.47
+     - 528.38
+   * - +200
+     - 536.44
+     - 555.93
+
+The replica moves the packet by 18.3 fC for 100 mV on the input node, the fixed precharge by 27.5 fC, so the
+dynamic thresholding takes out a third of the dependence. The input node moves 2.3 mV from 10 nA to 1 uA,
+which changes the packet by 0.084 % with the replica and by 0.126 % with the fixed precharge. The gain is
+limited by the followers' bodies at avss (tracking gain 0.34 to 0.38). The extracted replica gives the same
+figures within 0.1 fC.
+
+.. image:: plots/fixed_precharge.png
 
 Noise
 -----
 
 The noise row is a ``.noise`` estimate at zero sensor current, weighted for correlated double sampling over a
-10 us window, with the removal array's sampled noise added by hand. The removal terms use the capacitance
-of a trimmed channel, 500 fC over the level shift at the corner.
+10 us window, with the removal array's sampled noise added by hand. ngspice has no periodic noise analysis,
+so the clocked parts are estimates. The removal terms use the capacitance of a trimmed channel, 500 fC over the
+level shift at the corner.
 
 .. list-table:: Terms of the noise estimate (e rms)
    :header-rows: 1
@@ -161,70 +343,118 @@ of a trimmed channel, 500 fC over the level shift at the corner.
      - 190
      - 189
      - 224
-     - 207
+     - 206
    * - Total
      - 390
-     - 363
+     - 362
      - 433
-     - 430
+     - 429
 
-Trim
-----
+The removal term is kT/C of the trimmed C_sw sampled twice. The replica term is its output noise held on the
+plate when precharge opens. The amplifier term is the CDS-weighted output noise of the integrator, buffer,
+readout filter and vref.
 
-.. list-table:: Trim at 100 nA (packet bench, extracted core)
+.. image:: plots/noise_out.png
+
+Linearity and bursts
+--------------------
+
+Records too long for the transistor benches run on the model with the parameters fitted at tt
+(``make records``, 71 s on 8 workers, code 14, whose packet on the model is 500.9 fC). Each current collects
+20 pC, and the charge is read 8.6 us after the last event.
+
+.. list-table:: Linearity on the model, tt
    :header-rows: 1
 
-   * - Corner
-     - Packet at code 14 (fC)
-     - Code
-     - Packet after trim (fC)
-   * - tt
-     - 500.0
-     - 14
-     - 500.1
-   * - ss_cold
-     - 563.0
-     - 6
-     - 497.0
-   * - ss_hot
-     - 557.8
-     - 7
-     - 500.1
-   * - ff_hot
-     - 444.1
-     - 24
-     - 502.7
+   * - Current
+     - Mean packet (fC)
+     - Charge error (%)
+   * - 10 nA
+     - 500.90
+     - -0.17
+   * - 100 nA
+     - 500.92
+     - -0.18
+   * - 400 nA
+     - 501.04
+     - -0.20
+   * - 1 uA
+     - 501.31
+     - -0.25
+   * - 1.47 uA
+     - 501.52
+     - -0.30
+   * - 1.7 uA
+     - 511.45
+     - -2.23
+   * - 2 uA
+     - 557.93
+     - -10.14
 
-One trim step is about 1.45 % of the packet. Every trim unit has its own switch, so the steps at the major
-carries lie within 0.91 to 1.28 of the mean step on the extracted core (``trim_reach`` bench). The reach from
-code 14 is about -20 % and +25 %, wider than the specification's "about +-12 %", because the MIM moves +-10 %
-between its corners and the level shift moves +-9.5 % over the independent crossings of MOS, rppd, MIM,
-temperature and AVDD. Over those 49 crossings the packet at code 14 lies between 417 and 597 fC, and the code
-that each crossing needs lies at least 1.56 steps inside the reach.
+The error up to 1.47 uA is the packet's excess over the 500 fC that the reconstruction assumes, 0.9 fC left by
+the trim step and 0.6 fC that the input node's rise with current adds. Above about 1.56 uA one array no longer
+keeps up (an event every 16 clocks), ``out_fast`` saturates, and the input node rises until larger packets
+match the current. The model does not clamp the node at the supply, so its figures above that current and
+above about 1.1 pC of burst describe the charge balance only.
 
-.. image:: plots/packet_current.png
+.. image:: plots/records_linearity.png
+
+A burst is one 60 ns charge pulse at zero current, started with ``out_fast`` 5 mV above the trip level, the
+least room. On the model the largest burst reconstructed within 1 % is 1.1 pC (-0.74 %), and 1.2, 2 and 4 pC
+read 1.35, 5.4 and 14.4 % low. On transistors (``make overload``, schematic core) the largest within 1 % is
+1 pC at tt and ss_cold, and larger bursts read low as well (the channel design note gives the sweep).
+
+.. image:: plots/records_bursts.png
+
+At 1.4 uA from reset the count reaches 4095 after 1468 us, the next event sets ``ovf``, and removals go on
+with the count held (8 more events in the record, packet 501.5 fC).
+
+.. image:: plots/records_ovf.png
+
+Leakage and stress
+------------------
+
+Before the first event the core bench (``signoff/core.toml``) draws 10.4, 10.6, 10.6 and 10.1 pA from the
+held input node at tt, ss_cold, ss_hot and ff_hot, and the 85 C figures are no larger than the 27 C one.
+About 4 pA of it is the simulator's 1 Tohm shunts on the nodes that the holding source feeds, so the open dump
+switch's own leakage at 85 C lies below what the bench resolves. The whole figure is 0.1 % of the lowest sensor
+current of 10 nA and does not change the packet.
+
+Switch gates see the full ``avdd``, up to 3.6 V, above the 3.3 V rating of the process, and every switch uses
+at least the rated channel length of its device type. ``make stress`` runs the channel with the core
+extracted through reset and one event at 1 uA and records every 3.3 V device's largest terminal voltages.
+
+.. list-table:: Stress at AVDD 3.6 V, 206 devices, make stress
+   :header-rows: 1
+
+   * - Condition
+     - Gates over 3.3 V
+     - Gates over AVDD
+     - Largest gate to source (V)
+     - Largest gate to drain (V)
+   * - ff, rppd and MIM bcs, 85 C, DVDD 1.32 V
+     - 84
+     - 45
+     - 4.13
+     - 4.06
+   * - tt, 27 C, DVDD 1.32 V
+     - 84
+     - 46
+     - 4.18
+     - 4.06
+
+Every device whose gate swings rail to rail exceeds 3.3 V at AVDD 3.6 V. The gates above AVDD are all in
+the phases block: when a dvdd input falls, the level shifters' internal nodes undershoot to about -0.6 V and
+their outputs overshoot to about 3.74 V, so their pmos see up to 4.18 V. Outside the phases block the largest
+is the removal precharge switch, 3.68 V from gate to bulk at tt.
 
 Layout
 ------
 
-The drawn core is the removal array (1600 um², the four main units and 31 trim units in common centroid
-inside a ring of dummies) and the replica (13500 um², most of it the two 5 pF capacitors).
+The drawn core is the removal array (1600 um2, the four main units and 31 trim units in common centroid inside
+a ring of dummies) and the replica (13500 um2, most of it the two 5 pF capacitors). ``signoff/core.toml``
+judges its DRC, LVS and the core row on the extracted netlist.
 
 .. image:: plots/removal_layout.png
 
 .. image:: plots/replica_layout.png
-
-Limits of use
--------------
-
-Switch gates see the full ``avdd`` of up to 3.6 V, above the 3.3 V rating of the process. Every switch uses at
-least the rated channel length of its device type.
-
-Before the first event the core bench draws 10.1 to 10.6 pA from the input node at every corner, 85 C
-included. About 4 pA of it is the simulator's 1 Tohm shunts on the nodes that the holding source feeds, and it
-hardly changes with temperature, so the open dump switch's own leakage lies below what the bench resolves. The
-whole figure is 0.1 % of the lowest sensor current of 10 nA.
-
-Bursts that saturate the integrator are not reconstructed, because the input node is no virtual ground during
-their dumps. Of bursts from 0.2 to 4 pC at zero current, each starting just above the threshold, 1 pC is the
-largest reconstructed within 1 % at tt and ss_cold, and larger bursts read low (``make overload``, schematic).

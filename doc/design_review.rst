@@ -60,7 +60,7 @@ First review
    * - DR-7
      - **The output-step packet turns a feedback-capacitor error into false flatness.**
      - serious
-     - The effective feedback capacitance is I / |dV/dt| of the ramp at 1 uA in the same bench. The channel
+     - The effective feedback capacitance is I over the slope of the ramp at 1 uA in the same bench. The channel
        residual uses the same calibration.
      - ``tests/test_waveform.py`` (feedback capacitor 10 % off), ``flatness`` rows.
    * - DR-8

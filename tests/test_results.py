@@ -32,14 +32,19 @@ def test_values_refuse_a_garbled_file(tmp_path, text):
 
 def test_table_refuses_a_row_without_any_value():
     with pytest.raises(results.ResultsError, match="flatness"):
-        results.table([("flatness", "packet.flatness_pct", "at most 1", "%", False)], {}, "a run")
+        results.table([("flatness", "packet.flatness_pct", "at most 1", "%", False, "")], {}, "a run")
 
 
 def test_markdown_names_the_worst_corner_for_either_kind_of_limit():
-    rows = [("margin", "stability.phase_margin_deg", "at least 60", "deg", False),
-            ("noise", "noise.enc_e", "at most 450", "e", False)]
+    rows = [("margin", "stability.phase_margin_deg", "at least 60", "deg", False, ""),
+            ("noise", "noise.enc_e", "at most 450", "e", False, "")]
     found = {("margin", "tt"): [74.5], ("margin", "ff_hot"): [73.7],
              ("noise", "tt"): [390.0], ("noise", "ss_hot"): [433.0]}
     text = results.markdown(rows, found)
     assert "| margin | at least 60 | 73.7 | deg | ff_hot |" in text
     assert "| noise | at most 450 | 433 | e | ss_hot |" in text
+
+
+def test_worst_in_a_band_is_the_farthest_from_its_middle_in_either_order():
+    assert results.worst([501.2, 497.6, 500.9], "at least 495, at most 505") == 497.6
+    assert results.worst([497.6, 501.2], "at least 495, at most 505") == 497.6

@@ -30,44 +30,63 @@ rail.
 
 ## Results
 
-Every analog block is transistors with junction areas, and the sequencer acts through `d_cosim` in the
-transient benches. The removal array and the replica are drawn (`layout/core.py`, DRC clean, LVS matched), and
-every bench that uses them simulates their extracted netlists. The other blocks are schematics with estimated
-wire loads. Rows not met or not built are listed in `signoff/pending`.
+Both configurations end **SIGNOFF PASS**. Every analog block is transistors with junction areas, and the
+sequencer acts through `d_cosim` in the transient benches. The removal array and the replica are drawn
+(`layout/core.py`, DRC clean, LVS matched), and every bench that uses them simulates their extracted netlists.
+The other blocks are schematics with estimated wire loads. The model rows come from the real-number model,
+fitted at each corner to block runs of that corner, and the flow rows from the routed sequencer.
 
-| Row | Limit | Worst | Corner | Status |
-|---|---|---|---|---|
-| Packet flatness, 10 nA to 1 uA, after trim | 1 % (0.5 % at tt) | 0.116 % (0.097 % at tt) | ss_hot | met, extracted core |
-| Flatness with sustained 2 uA (stretch) | 1 % | 7.4 % | ff_hot | missed, stretch |
-| Packet after trim (model) | 495 to 505 fC | | | model not built |
-| Phase margin, idle, dump and reset | 60 deg min | 73.7 deg | ff_hot | met, extracted core |
-| Bias start-up after a 1 us ramp | 10 us | 2.82 us | ss_hot | met, schematic |
-| Removal settling to 0.1 % | 200 ns | 45.7 ns | ss_cold | met, extracted core |
-| Noise, 10 us CDS window (.noise estimate) | 450 e rms | 433 e rms | ss_hot | met, extracted core |
-| Noise (stretch) | 300 e rms | 433 e rms | ss_hot | missed, stretch |
-| Power, idle and at 1 uA | 1.1 mW | 1.03 mW | tt | met, extracted core |
-| Reconstructed charge, 1 uA for 5 us | 1 % | 0.67 % | ff_hot | met, extracted core |
-| The same over five mismatch seeds | 1 % | 0.59 % | tt | met, extracted core |
-| Model against transistors | 1 % | | | model not built |
-| Logic bench and reset test, flow slack and DRC | 0 | | | not built |
-| Trim reach over 49 crossings (project row) | 1 LSB min | 1.56 LSB | ff, rppd wcs, MIM bcs, 85 C | met, extracted core |
-| Core packet at 10 nA and 1 uA spacings (drawn core) | 1 % | 0.091 % | ss_cold | met, extracted |
+The table gives each row's worst figure over the corners. The figures are from `bash .ci/run` on a clean
+clone of commit 66bc674 with an empty HOME, which exited 0 after 1589 s, with a signoff wall time of 1580 s on
+8 cores and 254 pytest cases passed. This commit differs from it only in documents, the table generator and its pytest cases, which pass.
+[doc/datasheet.rst](doc/datasheet.rst) has every row at every corner (`doc/results.rst`, written by
+`python3 -m rotiq.results` from that run's `spec/values.csv`).
 
-The figures are from `bash .ci/run` on a clean clone of revision 14792f7, which differs from this one only in
-this paragraph (signoff wall time 1199 s on 8 cores).
-[doc/datasheet.rst](doc/datasheet.rst) has them at every corner. Power is from the power bench, whose
-sequencer is stdcell transistors. In the sustained 2 uA run `out_fast` saturates, because one array keeps up
-with about 1.3 uA, so its packets there are not measurements of the packet.
+| Row | Limit | Worst | Unit | Where | From |
+|---|---|---|---|---|---|
+| trim_reach | at least 1 | 1.564 | LSB | tt | transistors, core extracted |
+| trim_spread (stretch) | none | 17.86 | % | tt | transistors, core extracted |
+| level_shift (stretch) | none | 1.889 | V | ss_cold | transistors, core extracted |
+| bias_ringing | at most 1 | 0 | mV | tt | schematic (bias) |
+| flatness | at most 1 | 0.1156 | % | ss_hot | transistors, core extracted |
+| flatness_typical | at most 0.5 | 0.0849 | % | tt | transistors, core extracted |
+| packet_trimmed | at least 495, at most 505 | 497.6 | fC | ff_hot | model, fitted to block runs with the core extracted |
+| flatness_2u (stretch) | at most 1 | 7.439 | % | ff_hot | transistors, core extracted |
+| phase_margin | at least 60 | 73.67 | deg | ff_hot | transistors, core extracted |
+| startup | at most 10 | 2.814 | us | ss_hot | schematic (bias) |
+| settling | at most 200 | 45.95 | ns | ss_cold | transistors, core extracted |
+| noise | at most 450 | 432.7 | e rms | ss_hot | transistors, core extracted |
+| noise_low (stretch) | at most 300 | 432.7 | e rms | ss_hot | transistors, core extracted |
+| power | at most 1.1 | 1.033 | mW | tt | transistors, core extracted |
+| channel | at most 1 | 0.6679 | % | ff_hot | transistors, core extracted |
+| channel_mismatch | at most 1 | 0.5759 | % | tt | transistors, core extracted |
+| model_agreement | at most 1 | 0.2802 | % | ff_hot | model, fitted to block runs with the core extracted |
+| logic_bench | at most 0 | 0 |  | tt | model |
+| logic_reset | at most 0 | 0 |  | tt | model |
+| flow_setup | at least 0 | 8.791 | ns | tt | routed layout |
+| flow_hold | at least 0 | 0.0833 | ns | tt | routed layout |
+| flow_drc | at most 0 | 0 |  | tt | routed layout |
+| core_flatness | at most 1 | 0.1032 | % | ss_cold | transistors, core extracted |
 
-The noise estimate at the worst corner is 202 e from the integrator, buffer, readout filter and vref, 311 e of
-removal kT/C added by hand and 224 e of replica noise held on the plate. The trim steps about 1.45 % of the
-packet, and the packet before trim spans 417 to 597 fC over the crossings, so the trim reaches about -20 % and
-+25 % from its typical code 14, wider than the specification's "about +-12 %" (see `signoff/pending`).
+wrote doc/results.rst
 
-Of bursts from 0.2 to 4 pC at zero current, each starting with `out_fast` just above the threshold, the
-largest reconstructed within 1 % is 1 pC at tt and ss_cold, and larger bursts read low (2.0 % at 1.5 pC and
-12.6 % at 4 pC at tt). These are schematic figures from `make overload`, and the channel design notes
-(Overload) give the whole sweep, the 0.2 pC burst and the case with `en` held low.
+Rows whose bench runs its own crossings or has no analog corner (trim_reach, logic, flow) are judged once,
+at tt. The planted faults are all caught: a start-up kick removed from the bias (startup), the main removal
+capacitors drawn at the trim unit's width (trim_reach; the same slip takes the model's trimmed packet to 362 to
+454 fC), and dump closing before precharge opens in the sequencer (logic bench), with the layout fault of
+`signoff/core.toml` (LVS).
+
+Outside CI, on the model at tt (`make records`), the reconstructed charge reads 0.17 to 0.30 % low from 10 nA
+to 1.47 uA, the 0.9 fC that the trim step leaves plus the packet's rise with the input node, and the largest
+single burst reconstructed within 1 % is 1.1 pC. On transistors (`make overload`, schematic core) it is 1 pC at
+tt and ss_cold, and larger bursts read low. With one trim at 27 C the packet drifts by 0.27 % from -20 to
+85 C (`make drift`). The replica moves the packet by 18.3 fC for 100 mV on the input node against 27.5 fC
+with a fixed precharge (`make fixed-precharge`). At AVDD 3.6 V 84 of 206 devices see more than the 3.3 V gate
+rating, and the phases block's level shifters see up to 4.18 V (`make stress`).
+
+`signoff/pending` lists what is still open: the trim span against the specification's "about +-12 %", the
+operating-point fallbacks of two runs at crossings outside the sign-off corners, the plan's overload case,
+and the level shifters' overshoot.
 
 ## Use
 
