@@ -72,13 +72,16 @@ Operation
 A synchronised trip starts an event while ``en`` is high and the sequencer is idle. Precharge opens, dump
 closes one clock later for 8 clocks, dump opens, and precharge closes one clock later and stays closed for 6
 clocks before the next event may start. An isolated event takes 19 clocks (380 ns) from the threshold
-crossing, and back-to-back events follow every 16 clocks (320 ns). One array keeps up with about 1.47 uA on
-transistors. Above that ``out_fast`` saturates, so the sustained 2 uA row is a stretch row.
+crossing, and back-to-back events follow every 16 clocks (320 ns), so one array keeps up with at most about
+1.56 uA. Above that ``out_fast`` saturates, as the sustained 2 uA run on transistors shows, and the 2 uA row is
+a stretch row.
 
 The counter adds one at each event. At 4095 it holds, the next event sets ``ovf``, and removals go on, so the
-front end stays in range. The residual settles through the 800 ns readout filter and must be read about 4.4 us
-after the last event for 0.1 % of a step. The collected charge is then the count times 500 fC plus C_f,eff
-(500 fF at tt) times the fall of ``out`` since the start.
+front end stays in range. The residual settles through the readout filter, whose time constant the model
+bench reads as 0.83 us at tt, 0.99 and 1.01 us at ss_cold and ss_hot and 0.68 us at ff_hot, so it must be
+read about 7 us after the last event for 0.1 % of a step. The channel and model benches read it after 4.4 us,
+which leaves up to 1.3 % of the last step (about 7 fC, 0.14 % of their 5 pC). The collected charge is the
+count times 500 fC plus C_f,eff (500 fF at tt) times the fall of ``out`` since the start.
 
 Performance
 -----------
@@ -134,10 +137,10 @@ Model
 The real-number model (``model/``, the model design note) is the integrator, replica, removal array and
 comparator in SystemVerilog around the sequencer itself, in Icarus. At each corner the model bench fits it to
 three block runs of that corner (the front end without the sequencer, the core with the bias at single trim
-bits and three input levels, and the comparator), runs the trim search on the model, and then integrates 1 uA
+bits, bit 4 paired with each lower bit and three input levels, and the comparator), runs the trim search on the model, and then integrates 1 uA
 for 5 us on the model and on the transistor channel at the same code.
 
-.. list-table:: Model bench at each corner
+.. list-table:: Model bench at each corner, sign-off run
    :header-rows: 1
 
    * - Figure
@@ -197,8 +200,8 @@ for 5 us on the model and on the transistor channel at the same code.
      - 0.280
 
 The trim code that the model finds is the one that the packet bench finds on transistors at three corners,
-and one lower at ff_hot, where codes 23 and 24 lie 2.4 and 3.8 fC either side of 500 fC on the model. The
-model fits every core event within 0.04 fC and misses the check at code 31 by at most 0.41 fC. The model has
+and one lower at ff_hot, where 500 fC lies between codes 23 and 24 (498.0 and 504.2 fC on the core alone, a
+hand run of every code at ff_hot), so either meets the row. The model fits every core event within 0.04 fC and misses the check at code 31 by at most 0.41 fC. The model has
 no noise and no mismatch, and it does not bound the input node at the supplies, so in saturation its figures
 describe the charge balance only.
 
@@ -208,7 +211,7 @@ Trim
 The packet is C_sw(code) times the level shift, and the 5-bit binary trim sets C_sw. One trim step is
 about 1.45 % of the packet, with code 14 typical. Every trim unit has its own bottom-plate switch.
 
-.. list-table:: Trim at 100 nA, packet bench, transistors
+.. list-table:: Trim at 100 nA, packet bench, transistors, sign-off run
    :header-rows: 1
 
    * - Figure
@@ -309,7 +312,7 @@ The replica moves the packet by 18.3 fC for 100 mV on the input node, the fixed 
 dynamic thresholding takes out a third of the dependence. The input node moves 2.3 mV from 10 nA to 1 uA,
 which changes the packet by 0.084 % with the replica and by 0.126 % with the fixed precharge. The gain is
 limited by the followers' bodies at avss (tracking gain 0.34 to 0.38). The extracted replica gives the same
-figures within 0.1 fC.
+figures within 0.15 fC.
 
 .. image:: plots/fixed_precharge.png
 
@@ -321,7 +324,7 @@ The noise row is a ``.noise`` estimate at zero sensor current, weighted for corr
 so the clocked parts are estimates. The removal terms use the capacitance of a trimmed channel, 500 fC over the
 level shift at the corner.
 
-.. list-table:: Terms of the noise estimate (e rms)
+.. list-table:: Terms of the noise estimate (e rms), sign-off run
    :header-rows: 1
 
    * - Term

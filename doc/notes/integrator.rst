@@ -25,7 +25,9 @@ The residual leaves through a unity-gain buffer and the readout filter. The buff
 PMOS-input transconductor with their outputs tied, so that its input range covers the whole swing of
 ``out_fast``. The PMOS pair sits in its own well at its source. Each half takes 20 uA. The filter is a 100 kohm
 rppd resistor into an 8 pF MIM capacitor (800 ns). It sets the noise bandwidth of ``out`` and is outside the
-loop, so the residual must be read about 4.4 us after the last event for 0.1 % of a step.
+loop. Its time constant reads 0.83 us at tt and up to 1.01 us at ss_hot (model bench), so the residual must be
+read about 7 us after the last event for 0.1 % of a step. The channel bench reads after 4.4 us, which leaves up
+to 1.3 % of the last step, about 7 fC against its 5 pC.
 Wire loads of 5 fF are placed on ``in`` and ``out_fast``.
 
 Ports
