@@ -37,8 +37,9 @@ The other blocks are schematics with estimated wire loads. The model rows come f
 fitted at each corner to block runs of that corner, and the flow rows from the routed sequencer.
 
 The table gives each row's worst figure over the corners. The figures are from `bash .ci/run` on a clean
-clone of commit 66bc674 with an empty HOME, which exited 0 after 1589 s, with a signoff wall time of 1580 s on
-8 cores and 254 pytest cases passed. This commit differs from it only in documents, the table generator and its pytest cases, which pass.
+clone of commit 10c2b81 with an empty HOME, which exited 0 after 1681 s, with a signoff wall time of 1674 s on
+8 cores and 255 pytest cases passed. This commit differs from it only in documents. An earlier clean-clone run
+of commit 66bc674 gave the same figures in every row (signoff wall time 1580 s).
 [doc/datasheet.rst](doc/datasheet.rst) has every row at every corner (`doc/results.rst`, written by
 `python3 -m rotiq.results` from that run's `spec/values.csv`).
 
