@@ -3,28 +3,17 @@
 // record bench: a current between two times and optional x-ray bursts, every event and the read levels printed
 module channel_tb;
 
-    logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic en = 1'b1;
     logic [4:0] trim;
-    real i_sense = 0.0;
-    logic [11:0] count;
-    logic ovf, pre, dump, rst;
-    real out, out_fast, v_in, packet;
+
+    `include "channel_harness.svh"
 
     int code;
     real current, on_ns, off_ns, stop_ns, read_ns, release_ns;
     real burst_charge, burst_ns, burst_width_ns, burst_every_ns;
     int bursts;
     int events = 0;
-
-    always #10 clk = ~clk;
-
-    channel_model channel (
-        .clk(clk), .rst_n(rst_n), .en(en), .trim(trim), .i_sense(i_sense),
-        .count(count), .ovf(ovf), .out(out), .out_fast(out_fast), .v_in(v_in), .packet(packet),
-        .pre(pre), .dump(dump), .rst(rst)
-    );
 
     initial begin
         if (!($value$plusargs("code=%d", code) && $value$plusargs("current=%f", current) &&

@@ -8,13 +8,15 @@ module comparator_model (
     output logic trip
 );
 
+    import model_parameters::*;
+
     real offset, hysteresis, delay_ns;
     logic decision;
 
     initial begin
-        if (!($value$plusargs("offset=%f", offset) && $value$plusargs("hysteresis=%f", hysteresis) &&
-              $value$plusargs("delay_ns=%f", delay_ns)))
-            $fatal(1, "comparator_model: a parameter is missing");
+        offset = required("offset");
+        hysteresis = required("hysteresis");
+        delay_ns = required("delay_ns");
         decision = 1'b0;
         trip = 1'b0;
     end

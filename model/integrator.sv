@@ -13,6 +13,8 @@ module integrator_model #(
     output real  out
 );
 
+    import model_parameters::*;
+
     real step;
     real c_f_eff, c_total, gain, c_f;
     real tau, slew_up, slew_down;
@@ -25,14 +27,18 @@ module integrator_model #(
 
     initial begin
         step = STEP_NS * 1e-9;
-        if (!($value$plusargs("c_f_eff=%f", c_f_eff) &&
-              $value$plusargs("c_total=%f", c_total) && $value$plusargs("gain=%f", gain) &&
-              $value$plusargs("tau=%f", tau) && $value$plusargs("slew_up=%f", slew_up) &&
-              $value$plusargs("slew_down=%f", slew_down) && $value$plusargs("out_reset=%f", out_reset) &&
-              $value$plusargs("out_low=%f", out_low) && $value$plusargs("out_high=%f", out_high) &&
-              $value$plusargs("v_ref=%f", v_ref) && $value$plusargs("tau_read=%f", tau_read) &&
-              $value$plusargs("read_offset=%f", read_offset)))
-            $fatal(1, "integrator_model: a parameter is missing");
+        c_f_eff = required("c_f_eff");
+        c_total = required("c_total");
+        gain = required("gain");
+        tau = required("tau");
+        slew_up = required("slew_up");
+        slew_down = required("slew_down");
+        out_reset = required("out_reset");
+        out_low = required("out_low");
+        out_high = required("out_high");
+        v_ref = required("v_ref");
+        tau_read = required("tau_read");
+        read_offset = required("read_offset");
 
         // finite gain adds the node and feedback capacitance over the gain to the feedback capacitance
         c_f = c_f_eff - c_total / gain;

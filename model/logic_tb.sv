@@ -8,25 +8,14 @@ module logic_tb;
     localparam int SHORTEST = N_DUMP + N_PRE + 2;
     localparam int FULL = 4095;
 
-    logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic en = 1'b1;
     logic [4:0] trim = 5'd14;
-    real i_sense = 0.0;
-    logic [11:0] count;
-    logic ovf, pre, dump, rst;
-    real out, out_fast, v_in, packet;
+
+    `include "channel_harness.svh"
 
     int failures = 0;
     int checks = 0;
-
-    always #10 clk = ~clk;
-
-    channel_model channel (
-        .clk(clk), .rst_n(rst_n), .en(en), .trim(trim), .i_sense(i_sense),
-        .count(count), .ovf(ovf), .out(out), .out_fast(out_fast), .v_in(v_in), .packet(packet),
-        .pre(pre), .dump(dump), .rst(rst)
-    );
 
     task automatic expect_that(input bit ok, input string what);
         checks++;

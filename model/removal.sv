@@ -14,11 +14,11 @@ module removal_model #(
     output real        packet
 );
 
+    import model_parameters::*;
+
     real step;
     real c_zero, c_bit[5];
-    real c_bit0, c_bit1, c_bit2, c_bit3, c_bit4;
     real c_pair[4];
-    real c_pair0, c_pair1, c_pair2, c_pair3;
     real q_inject, tau_switch;
 
     real c_sw, v_plate, moved;
@@ -26,16 +26,13 @@ module removal_model #(
 
     initial begin
         step = STEP_NS * 1e-9;
-        if (!($value$plusargs("c_zero=%f", c_zero) &&
-              $value$plusargs("c_bit0=%f", c_bit0) && $value$plusargs("c_bit1=%f", c_bit1) &&
-              $value$plusargs("c_bit2=%f", c_bit2) && $value$plusargs("c_bit3=%f", c_bit3) &&
-              $value$plusargs("c_bit4=%f", c_bit4) && $value$plusargs("q_inject=%f", q_inject) &&
-              $value$plusargs("c_pair0=%f", c_pair0) && $value$plusargs("c_pair1=%f", c_pair1) &&
-              $value$plusargs("c_pair2=%f", c_pair2) && $value$plusargs("c_pair3=%f", c_pair3) &&
-              $value$plusargs("tau_switch=%f", tau_switch)))
-            $fatal(1, "removal_model: a parameter is missing");
-        c_bit = '{c_bit0, c_bit1, c_bit2, c_bit3, c_bit4};
-        c_pair = '{c_pair0, c_pair1, c_pair2, c_pair3};
+        c_zero = required("c_zero");
+        for (int bit_index = 0; bit_index < 5; bit_index++)
+            c_bit[bit_index] = required($sformatf("c_bit%0d", bit_index));
+        for (int bit_index = 0; bit_index < 4; bit_index++)
+            c_pair[bit_index] = required($sformatf("c_pair%0d", bit_index));
+        q_inject = required("q_inject");
+        tau_switch = required("tau_switch");
         v_plate = vpre;
         i_plate = 0.0;
         packet = 0.0;

@@ -10,17 +10,20 @@ module replica_model #(
     output real  vth
 );
 
+    import model_parameters::*;
+
     real step;
     real v_in_op, vpre_op, vth_op;
     real tracking, tracking_th, tau_held;
 
     initial begin
         step = STEP_NS * 1e-9;
-        if (!($value$plusargs("v_in_op=%f", v_in_op) &&
-              $value$plusargs("vpre_op=%f", vpre_op) && $value$plusargs("vth_op=%f", vth_op) &&
-              $value$plusargs("tracking=%f", tracking) && $value$plusargs("tracking_th=%f", tracking_th) &&
-              $value$plusargs("tau_held=%f", tau_held)))
-            $fatal(1, "replica_model: a parameter is missing");
+        v_in_op = required("v_in_op");
+        vpre_op = required("vpre_op");
+        vth_op = required("vth_op");
+        tracking = required("tracking");
+        tracking_th = required("tracking_th");
+        tau_held = required("tau_held");
         vpre = vpre_op;
         vth = vth_op;
     end

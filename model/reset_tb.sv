@@ -3,25 +3,14 @@
 // reset test: every sequencer output known from the first nanosecond of reset on, with en unknown in reset
 module reset_tb;
 
-    logic clk = 1'b0;
     logic rst_n;
     logic en = 1'bx;
     logic [4:0] trim = 5'd14;
-    real i_sense = 0.0;
-    logic [11:0] count;
-    logic ovf, pre, dump, rst;
-    real out, out_fast, v_in, packet;
+
+    `include "channel_harness.svh"
 
     int unknowns = 0;
     int samples = 0;
-
-    always #10 clk = ~clk;
-
-    channel_model channel (
-        .clk(clk), .rst_n(rst_n), .en(en), .trim(trim), .i_sense(i_sense),
-        .count(count), .ovf(ovf), .out(out), .out_fast(out_fast), .v_in(v_in), .packet(packet),
-        .pre(pre), .dump(dump), .rst(rst)
-    );
 
     task automatic sample;
         logic [15:0] outputs;

@@ -2,12 +2,9 @@
 
 import subprocess
 import sys
-from pathlib import Path
 
 from . import model, spice
 
-MODEL = ("model/integrator.sv", "model/replica.sv", "model/removal.sv", "model/comparator.sv", "model/channel.sv",
-         "rtl/sequencer.sv", "rtl/sim/sg13g2_lgcp_1.sv")
 BENCHES = {"logic_tb": "model/logic_tb.sv", "reset_tb": "model/reset_tb.sv"}
 PARAMETERS = spice.ROOT / "model" / "typical.args"
 FOLDER = spice.ROOT / "build" / "logic"
@@ -19,12 +16,7 @@ class LogicError(RuntimeError):
 
 def run(top, folder=FOLDER, arguments=()):
     folder.mkdir(parents=True, exist_ok=True)
-    built = folder / f"{top}.vvp"
-    sources = [str(spice.ROOT / name) for name in (*MODEL, BENCHES[top])]
-    done = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(built), *sources],
-                          capture_output=True, text=True)
-    if done.returncode != 0 or done.stderr.strip():
-        raise LogicError(f"iverilog failed on {top}: {done.stderr.strip()}")
+    built = model.compile_bench(top, BENCHES[top], folder / f"{top}.vvp")
     done = subprocess.run(["vvp", "-n", str(built), *arguments], capture_output=True, text=True, cwd=folder)
     output = done.stdout + done.stderr
     (folder / f"{top}.log").write_text(output)

@@ -15,8 +15,8 @@ from . import channel, event, spice, trim, waveform
 FRONTEND_DECK = "benches/model_frontend.sp"
 CORE_DECK = "benches/model_core.sp"
 COMPARATOR_DECK = "benches/comparator.sp"
-SOURCES = ("model/integrator.sv", "model/replica.sv", "model/removal.sv", "model/comparator.sv", "model/channel.sv",
-           "model/channel_tb.sv", "rtl/sequencer.sv", "rtl/sim/sg13g2_lgcp_1.sv")
+MODEL = ("model/parameters.sv", "model/integrator.sv", "model/replica.sv", "model/removal.sv", "model/comparator.sv",
+         "model/channel.sv", "rtl/sequencer.sv", "rtl/sim/sg13g2_lgcp_1.sv")
 BUILT = spice.ROOT / "build" / "model" / "channel_tb.vvp"
 
 # frontend run
@@ -317,14 +317,20 @@ def fit_comparator(figures):
 
 # model runs
 
-def build_model():
-    BUILT.parent.mkdir(parents=True, exist_ok=True)
-    sources = [str(spice.ROOT / name) for name in SOURCES]
-    done = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "channel_tb", "-o", str(BUILT), *sources],
-                          capture_output=True, text=True)
+def compile_bench(top, bench, built):
+    """Icarus image of a bench around the channel model; any warning fails it."""
+    built = Path(built)
+    built.parent.mkdir(parents=True, exist_ok=True)
+    sources = [str(spice.ROOT / name) for name in (*MODEL, bench)]
+    done = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(spice.ROOT / "model"), "-s", top, "-o", str(built),
+                           *sources], capture_output=True, text=True)
     if done.returncode != 0 or done.stderr.strip():
-        raise ModelError(f"iverilog failed on the model: {done.stderr.strip()}")
-    return BUILT
+        raise ModelError(f"iverilog failed on {top}: {done.stderr.strip()}")
+    return built
+
+
+def build_model():
+    return compile_bench("channel_tb", "model/channel_tb.sv", BUILT)
 
 
 @dataclass
