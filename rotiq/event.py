@@ -113,14 +113,20 @@ def deck(folder, parameters, header=None, netlist=None):
             if not path.is_file():
                 raise EventError(f"{path} does not exist")
         title = f"* rotiq event run with {header.name}"
+    return assemble(title, DECK, folder, header, netlist, SUBCIRCUITS, parameters)
+
+
+def assemble(title, source, folder, header, netlist, includes=(), parameters=None):
+    """A project deck with this header and these cells in place of its own includes, and parameter values last."""
     parts = [title, f".include {header}", f".include {netlist}", f".include {STDCELLS}"]
-    parts += [spice.project_file(name, folder) for name in SUBCIRCUITS]
-    body = spice.project_file(DECK, folder).split("\n")
+    parts += [spice.project_file(name, folder) for name in includes]
+    body = spice.project_file(source, folder).split("\n")
     body = [line for line in body[1:] if not re.match(r"\s*\.include\b|\s*\.end\s*$", line, re.IGNORECASE)]
     parts.append("\n".join(body))
     # the corner's own parameters must win over the deck's defaults
-    parts += [line for line in header.read_text().split("\n") if line.lower().startswith(".param")]
-    parts.append(" ".join([".param"] + [f"{name}={value:.9g}" for name, value in parameters.items()]))
+    parts += [line for line in Path(header).read_text().split("\n") if line.lower().startswith(".param")]
+    if parameters:
+        parts.append(" ".join([".param"] + [f"{name}={value:.9g}" for name, value in parameters.items()]))
     parts.append(".end")
     return "\n".join(parts) + "\n"
 

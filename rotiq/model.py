@@ -1,6 +1,5 @@
 """Model bench: block runs at the corner, the real-number model fitted to them and trimmed, against the trimmed channel on transistors."""
 
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -93,17 +92,8 @@ def load(path):
 
 def compose(deck, folder, header, netlist, parameters=None, includes=()):
     """A bench deck with signoff's header and cells in place of its own includes."""
-    body = spice.project_file(deck, folder).split("\n")
-    title = body[0]
-    body = [line for line in body[1:] if not re.match(r"\s*\.include\b|\s*\.end\s*$", line, re.IGNORECASE)]
-    parts = [f"* {title} at {spice.corner()}", f".include {header}", f".include {netlist}", f".include {event.STDCELLS}"]
-    parts += [spice.project_file(name, folder) for name in includes]
-    parts.append("\n".join(body))
-    parts += [line for line in Path(header).read_text().split("\n") if line.lower().startswith(".param")]
-    if parameters:
-        parts.append(" ".join([".param"] + [f"{name}={value:.9g}" for name, value in parameters.items()]))
-    parts.append(".end")
-    return "\n".join(parts) + "\n"
+    title = f"* {spice.project_file(deck, folder).splitlines()[0]} at {spice.corner()}"
+    return event.assemble(title, deck, folder, header, netlist, includes, parameters)
 
 
 def block_run(folder, name, deck, header, netlist, table=None, parameters=None, includes=()):
