@@ -1,7 +1,7 @@
 Real-number model
 =================
 
-The model under ``model/`` is the channel in real-number SystemVerilog around the very ``rtl/sequencer.sv``. It runs in Icarus on a fixed step of 0.5 ns and serves the trim search, the logic bench and records too long for transistors. Every block is one file and updates on the rising edge of a common step clock.
+The model under ``model/`` is the channel in real-number SystemVerilog around the very ``rtl/sequencer.sv``. It runs in Icarus on a fixed step of 0.5 ns and serves the trim search, the logic bench and records too long for transistors. Every block is one file and updates on the rising edge of a common step clock. Each block reads its parameters as plusargs through the function of ``model/parameters.sv``, which stops the run when one is missing, and the benches share the channel instance of ``model/channel_harness.svh``.
 
 Equations
 ---------
