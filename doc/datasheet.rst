@@ -200,8 +200,8 @@ for 5 us on the model and on the transistor channel at the same code.
      - 0.280
 
 The trim code that the model finds is the one that the packet bench finds on transistors at three corners,
-and one lower at ff_hot, where 500 fC lies between codes 23 and 24 (498.0 and 504.2 fC on the core alone, a
-hand run of every code at ff_hot), so either meets the row. The model fits every core event within 0.04 fC and misses the check at code 31 by at most 0.41 fC. The model has
+and one lower at ff_hot, where 500 fC lies between codes 23 and 24 (498.0 and 504.2 fC on the core with the bias,
+extracted, in a hand run of every code at ff_hot), so either meets the row. The model fits every core event within 0.04 fC and misses the check at code 31 by at most 0.41 fC. The model has
 no noise and no mismatch, and it does not bound the input node at the supplies, so in saturation its figures
 describe the charge balance only.
 
@@ -211,7 +211,7 @@ Trim
 The packet is C_sw(code) times the level shift, and the 5-bit binary trim sets C_sw. One trim step is
 about 1.45 % of the packet, with code 14 typical. Every trim unit has its own bottom-plate switch.
 
-.. list-table:: Trim at 100 nA, packet bench, transistors, sign-off run
+.. list-table:: Trim at 100 nA, packet bench, transistors with the core extracted, sign-off run
    :header-rows: 1
 
    * - Figure
@@ -324,7 +324,7 @@ The noise row is a ``.noise`` estimate at zero sensor current, weighted for corr
 so the clocked parts are estimates. The removal terms use the capacitance of a trimmed channel, 500 fC over the
 level shift at the corner.
 
-.. list-table:: Terms of the noise estimate (e rms), sign-off run
+.. list-table:: Terms of the noise estimate (e rms), core extracted, sign-off run
    :header-rows: 1
 
    * - Term
@@ -417,7 +417,7 @@ with the count held (8 more events in the record, packet 501.5 fC).
 Leakage and stress
 ------------------
 
-Before the first event the core bench (``signoff/core.toml``) draws 10.4, 10.6, 10.6 and 10.1 pA from the
+Before the first event the core bench (``signoff/core.toml``, extracted, sign-off run) draws 10.4, 10.6, 10.6 and 10.1 pA from the
 held input node at tt, ss_cold, ss_hot and ff_hot, and the 85 C figures are no larger than the 27 C one.
 About 4 pA of it is the simulator's 1 Tohm shunts on the nodes that the holding source feeds, so the open dump
 switch's own leakage at 85 C lies below what the bench resolves. The whole figure is 0.1 % of the lowest sensor

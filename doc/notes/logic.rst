@@ -287,13 +287,13 @@ Logic bench and reset test
 
 ``model/reset_tb.sv`` asserts rst_n at power-up with en unknown, releases it while en is still unknown, then runs events and resets once more. It counts unknown output bits at 263 samples and prints ``reset_unknowns``. The kit's Verilog models do not compile in Icarus 13 (``ifnone`` with an edge-sensitive path), so the reset test runs on the RTL, not on the gate netlist.
 
-.. list-table:: Logic bench, signoff sim at commit 6d726ab
+.. list-table:: Logic bench, the sign-off run named in the README
    :header-rows: 1
 
    * - Figure
      - Value
    * - checks
-     - 392167
+     - 392867
    * - events
      - 4128
    * - failures
@@ -310,7 +310,7 @@ Flow
 
 The SDC (``flow/sequencer.sdc``) sets the 50 MHz clock and gives rst_n, en and trip half the period, because they reach only synchroniser flops. It makes no hold check from them, and it gives every output 10 ns for the level shifters.
 
-.. list-table:: Flow, python3 -m rotiq.flow with the kit's clock gate
+.. list-table:: Flow, the sign-off run named in the README (routed layout)
    :header-rows: 1
 
    * - Corner
@@ -318,12 +318,12 @@ The SDC (``flow/sequencer.sdc``) sets the 50 MHz clock and gives rst_n, en and t
      - Hold slack (ns)
    * - slow
      - 8.79
-     - 0.34
+     - 0.35
    * - fast
      - 9.43
      - 0.08
 
-Detailed routing leaves no violation. The worst hold path ends at the ``dump`` output at the fast corner. The flow takes about one minute on two cores.
+Detailed routing leaves no violation. The worst hold path ends at the ``dump`` output at the fast corner. The flow took 102 s on two cores in that run.
 
 Design notes
 ------------

@@ -81,9 +81,9 @@ Outside CI, on the model at tt (`make records`), the reconstructed charge reads 
 to 1.47 uA, the 0.9 fC that the trim step leaves plus the packet's rise with the input node, and the largest
 single burst reconstructed within 1 % is 1.1 pC. On transistors (`make overload`, schematic core) it is 1 pC at
 tt and ss_cold, and larger bursts read low. With one trim at 27 C the packet drifts by 0.27 % from -20 to
-85 C (`make drift`). The replica moves the packet by 18.3 fC for 100 mV on the input node against 27.5 fC
-with a fixed precharge (`make fixed-precharge`). At AVDD 3.6 V 84 of 206 devices see more than the 3.3 V gate
-rating, and the phases block's level shifters see up to 4.18 V (`make stress`).
+85 C (`make drift`, extracted core). The replica moves the packet by 18.3 fC for 100 mV on the input node against 27.5 fC
+with a fixed precharge (`make fixed-precharge`, schematic replica in both). At AVDD 3.6 V 84 of 206 devices see more than the 3.3 V gate
+rating, and the phases block's level shifters see up to 4.18 V (`make stress`, extracted core).
 
 `signoff/pending` lists what is still open: the trim span against the specification's "about +-12 %", the
 operating-point fallbacks of two runs at crossings outside the sign-off corners, the plan's overload case,
