@@ -38,8 +38,10 @@ fitted at each corner to block runs of that corner, and the flow rows from the r
 
 The table gives each row's worst figure over the corners. The figures are from `bash .ci/run` on a clean
 clone of commit 10c2b81 with an empty HOME, which exited 0 after 1681 s, with a signoff wall time of 1674 s on
-8 cores and 255 pytest cases passed. This commit differs from it only in documents. An earlier clean-clone run
-of commit 66bc674 gave the same figures in every row (signoff wall time 1580 s).
+8 cores and 255 pytest cases passed. A last clean-clone run (CI=true) of commit 3fdb1b0, after the model
+benches were refactored, gave the same figures in every row, SIGNOFF PASS for both configurations and a
+signoff wall time of 1474 s; the lock check had no ../shared there. Later commits change documents and the
+pending list only.
 [doc/datasheet.rst](doc/datasheet.rst) has every row at every corner (`doc/results.rst`, written by
 `python3 -m rotiq.results` from that run's `spec/values.csv`).
 
