@@ -43,6 +43,10 @@ rdc in dc_middle {1 + (1-sizing)*1e15}
 vdc_offset dc_middle dc_path {0.5*sizing}
 ldc dc_path out {1n + sizing*1e12}
 
+* at ff, 85 C and AVDD 3.0 V the sizing operating point fails without a start near the reference, and the
+* transient that replaces it cannot stand for dc through the 1e12 H path
+.nodeset v(xfrontend.vref)=2.05
+
 .save v(xfrontend.xremoval.plate) v(dump) v(in) v(xfrontend.out_fast) v(xfrontend.vth) v(xfrontend.vref)
 .tran 0.1n {t_close+t_hold+20n}
 .meas tran plate_final find v(xfrontend.xremoval.plate) at={t_close+t_hold}

@@ -92,14 +92,16 @@ def header(crossing, seed=1):
     return "\n".join(lines) + "\n"
 
 
-def spiceinit(folder):
-    """Start-up file with the kit's compiled models, as signoff writes one for its own runs; returns the environment."""
+def spiceinit(folder, commands=()):
+    """Start-up file with the kit's compiled models, as signoff writes one for its own runs, and any further
+    commands; returns the environment."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     models = sorted(MODELS.parent.joinpath("osdi").glob("*.osdi"))
     if not models:
         raise CornerError(f"no compiled models under {MODELS.parent / 'osdi'}")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"] + [f"osdi {path}" for path in models]
+    lines += list(commands)
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
     return {**os.environ, "SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"}
 

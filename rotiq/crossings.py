@@ -32,6 +32,9 @@ LIB = re.compile(r"^\s*\.lib\b", re.IGNORECASE)
 END = re.compile(r"^\s*\.end\s*$", re.IGNORECASE)
 KIT_CELLS = "sg13g2_stdcell.spice"
 FALLBACK = "Note: Transient op started"
+# where Newton fails, the operating point comes from the supplies ramped from zero over 10 us and held to 60 us,
+# as the chip starts; ngspice's own fallback stops after 10 us without a ramp, with the vref filter still moving
+POWER_UP = "optran 1 1 1 100n 60u 10u"
 
 
 class CrossingError(RuntimeError):
@@ -66,6 +69,7 @@ class Result:
     crossing: corners.Crossing
     figures: dict = field(default_factory=dict)
     failure: str = None
+    ramped: list = field(default_factory=list)
     seconds: float = 0.0
 
 
@@ -145,6 +149,8 @@ def line(result, rows):
         judged = [f"{row['name']} {bounds(row)}: {verdict(value, row)}"
                   for row in rows.get(f"{result.bench}.{name}", []) if verdict(value, row)]
         parts.append(f"{name} = {value:.5g}" + (f" ({'; '.join(judged)})" if judged else ""))
+    if result.ramped:
+        parts.insert(0, f"operating point from the supply ramp in {', '.join(result.ramped)}")
     if result.failure:
         parts.insert(0, f"FAILED, {result.failure}")
     return f"{result.bench} at {label(result.crossing)}: {', '.join(parts)} [{result.seconds:.0f} s]"
@@ -168,6 +174,8 @@ def summary(results, rows):
                 if verdict(value, row) == "missed":
                     lines.append(f"* missed: {result.bench} at {label(result.crossing)}, {name} = {value:.5g} "
                                  f"against {row['name']} ({bounds(row)})")
+    lines += [f"* started from the supply ramp: {result.bench} at {label(result.crossing)}, in {', '.join(result.ramped)}"
+              for result in results if result.ramped]
     lines += [f"* failed: {result.bench} at {label(result.crossing)}, {result.failure}"
               for result in results if result.failure]
     return lines
@@ -230,7 +238,7 @@ def fallbacks(folder):
 def simulate(bench, entry, crossing, cells, needed):
     folder = FOLDER / bench.name / label(crossing)
     shutil.rmtree(folder, ignore_errors=True)
-    environment = {**corners.spiceinit(folder), **variables(crossing, folder)}
+    environment = {**corners.spiceinit(folder, [POWER_UP]), **variables(crossing, folder)}
     if "command" in entry:
         header, netlist = folder / "header.spice", folder / "cells.spice"
         header.write_text(corners.header(crossing, SEED))
@@ -255,9 +263,9 @@ def job(bench, entry, crossing, cells, rows):
     needed = list(dict.fromkeys([*bench.shown, *judged]))
     try:
         result.figures, fell_back = simulate(bench, entry, crossing, cells, needed)
-        # the figures are kept and printed, but they do not stand for the circuit's dc state
+        # judged as any other run, and named in the summary
         if bench.dc_point and fell_back:
-            result.failure = f"the operating point fell back to a transient one in {', '.join(fell_back)}"
+            result.ramped = fell_back
     except (CrossingError, corners.CornerError, spice.SimulationError, OSError, ValueError) as error:
         result.failure = str(error)
     result.seconds = time.monotonic() - began

@@ -22,6 +22,7 @@ SOURCES = {
     "model": "model, fitted to block runs with the core extracted",
     "logic": "model",
     "flow": "routed layout",
+    "trim_reach": "transistors, core schematic with the bias",
 }
 EXTRACTED = "transistors, core extracted"
 
@@ -141,7 +142,7 @@ def main():
             print(markdown(config_rows, found))
     except (ResultsError, OSError) as error:
         sys.exit(f"results failed: {error}")
-    print(f"wrote {OUTPUT.relative_to(spice.ROOT)}")
+    print(f"wrote {OUTPUT.relative_to(spice.ROOT)}", file=sys.stderr)
 
 
 if __name__ == "__main__":

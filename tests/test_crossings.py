@@ -84,6 +84,24 @@ def test_line_keeps_the_figures_of_a_failed_run():
     assert "phase_margin_deg = 55 (phase_margin min 60 deg: missed)" in text
 
 
+def test_line_names_a_start_from_the_supply_ramp():
+    crossing = crossings.CROSSINGS[0]
+    result = crossings.Result("stability", crossing, {"phase_margin_deg": 65.0}, ramped=["run.log"])
+    text = crossings.line(result, {"stability.phase_margin_deg": [MARGIN_ROW]})
+    assert text.startswith(f"stability at {crossings.label(crossing)}: operating point from the supply ramp in run.log")
+    assert "FAILED" not in text and "(phase_margin min 60 deg: met)" in text
+    assert any(line.startswith("* started from the supply ramp: stability") for line in crossings.summary([result], {}))
+
+
+def test_crossing_runs_start_from_a_supply_ramp(tmp_path, monkeypatch):
+    monkeypatch.setattr(corners, "MODELS", tmp_path / "models")
+    (tmp_path / "osdi").mkdir()
+    (tmp_path / "osdi" / "psp103.osdi").write_text("")
+    corners.spiceinit(tmp_path / "run", [crossings.POWER_UP])
+    lines = (tmp_path / "run" / ".spiceinit").read_text().split("\n")
+    assert crossings.POWER_UP in lines and lines.index(crossings.POWER_UP) > lines.index(f"osdi {tmp_path}/osdi/psp103.osdi")
+
+
 def test_deck_drops_models_and_cells_and_inlines_the_levels(tmp_path):
     crossing = crossings.CROSSINGS[1]
     lines = crossings.deck("benches/settle.sp", crossing, tmp_path, CELLS).strip().split("\n")

@@ -47,8 +47,8 @@ pending list only.
 
 | Row | Limit | Worst | Unit | Where | From |
 |---|---|---|---|---|---|
-| trim_reach | at least 1 | 1.564 | LSB | tt | transistors, core extracted |
-| trim_spread (stretch) | none | 17.86 | % | tt | transistors, core extracted |
+| trim_reach | at least 1 | 1.564 | LSB | tt | transistors, core schematic with the bias |
+| trim_spread (stretch) | none | 17.86 | % | tt | transistors, core schematic with the bias |
 | level_shift (stretch) | none | 1.889 | V | ss_cold | transistors, core extracted |
 | bias_ringing | at most 1 | 0 | mV | tt | schematic (bias) |
 | flatness | at most 1 | 0.1156 | % | ss_hot | transistors, core extracted |
@@ -70,8 +70,6 @@ pending list only.
 | flow_hold | at least 0 | 0.0833 | ns | tt | routed layout |
 | flow_drc | at most 0 | 0 |  | tt | routed layout |
 | core_flatness | at most 1 | 0.1032 | % | ss_cold | transistors, core extracted |
-
-wrote doc/results.rst
 
 Rows whose bench runs its own crossings or has no analog corner (trim_reach, logic, flow) are judged once,
 at tt. The planted faults are all caught: a start-up kick removed from the bias (startup), the main removal
