@@ -57,8 +57,4 @@ xbuffer_p_load drive buffer_p_mirror avss avss sg13_hv_nmos w=2u l=4u as=0.68p a
 xreadout_r drive out avss rppd w=0.5u l=192u $ 100 kohm, 800 ns with the capacitor
 xreadout_c out avss cap_cmim w=72.8u l=72.8u $ 8 pF, sets kT/C of the residual
 
-* wire estimates
-cwire_in in avss 5f
-cwire_out_fast out_fast avss 5f
-
 .ends integrator
