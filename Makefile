@@ -73,10 +73,12 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout:
 	mkdir -p build/layout
 	$(KLAYOUT) -r layout/core.py -rd out=build/layout
+	$(KLAYOUT) -r layout/integrator.py -rd out=build/layout
 
 layout-plot: layout
 	$(KLAYOUT) -r layout/plot.py -rd out=build/layout -rd png=doc/plots/removal_layout.png
 	$(KLAYOUT) -r layout/plot.py -rd out=build/layout -rd cell=replica -rd png=doc/plots/replica_layout.png
+	$(KLAYOUT) -r layout/plot.py -rd out=build/layout -rd cell=integrator -rd png=doc/plots/integrator_layout.png
 
 # the sequencer through the stock OpenROAD flow, which synthesises it again, into build/flow
 flow:

@@ -32,6 +32,11 @@ AVDD_Y = CH6.top + 0.9
 WELL_TOP = AVDD_Y + 0.5 + 1.3
 
 
+def stack_x(right):
+    """x of the first mirror cascode; the mirror, cascode and fold columns end 3.5 um inside the block."""
+    return right - 13.5
+
+
 def width(l, ng):
     return ng * (l + 0.38) + 0.3
 
@@ -125,7 +130,7 @@ def main_cell(layout):
 
     # mirror, mirror cascode and fold cascode stacked in columns at the right, ABBA in each row,
     # so that a net shares its x from one row to the next
-    xm = right - 13.5
+    xm = stack_x(right)
     pattern = "abba"
     r3 = [(xm - 1.88 + 2.78 * k, N, 3, 1.5, 1,
            [(f"degeneration_{s}", CH2), (f"sink_{s}", CH3)], ("mirror", CH3)) for k, s in enumerate(pattern)]
@@ -292,7 +297,7 @@ def draw_caps(sheet, wiring, right):
     sheet.rect("Metal3", x["rst_h"] - 0.1, 0, x["rst_h"] + 0.1, 1.0)
 
     # local spines: the mirror gate, and the fold nodes from the input pair to the fold sources
-    xm = right - 13.5
+    xm = stack_x(right)
     wiring.spine("mirror", xm - 1.0, [CH3, CH4])
     middle = (X0 + right) / 2
     wiring.spine("fold_a", middle - 0.45, [CH1, CH5])

@@ -28,7 +28,8 @@ rppd resistor into an 8 pF MIM capacitor (800 ns). It sets the noise bandwidth o
 loop. Its time constant reads 0.83 us at tt and up to 1.01 us at ss_hot (model bench), so the residual must be
 read about 7 us after the last event for 0.1 % of a step. The channel bench reads after 4.4 us, which leaves up
 to 1.3 % of the last step, about 7 fC against its 5 pC.
-Wire loads of 5 fF are placed on ``in`` and ``out_fast``.
+The block is drawn (see Layout), so the schematic carries no wire loads and the extracted netlist brings the
+wiring.
 
 Ports
 -----
@@ -245,11 +246,222 @@ A rerun of the settle bench with the drawn core as its extracted netlists (``pyt
 channel settle replica``) gives 27.8 to 33.3 ns at the five other crossings, and the same transient fallback
 at ff, typ, typ, 85 C, 3.0 V and 1.08 V (927 ns). That case is listed in ``signoff/pending``.
 
+Layout
+------
+
+Floorplan
+~~~~~~~~~
+
+The cell is drawn by ``layout/integrator.py`` from the kit's PCells, with the drawing helpers of
+``layout/sheet.py`` (``make layout``). It is 175.8 um by 80.9 um (14224 um²). The transistors fill a block of
+about 68 um by 81 um on the left, in six rows with a channel of horizontal Metal2 tracks between each pair of
+rows. From the bottom, the rows are the NMOS sinks off ``ib`` on the avss rail, the input pair, the mirrors,
+the mirror cascodes with the NMOS half of the buffer, the PMOS fold cascodes with the reset switch, the PMOS
+cascode bias and the buffer's PMOS half, and at the top the PMOS sources off ``bias_p`` under the avdd rail.
+The degeneration resistors stand left of the block. A corridor of Metal3 spines runs down its right side, and
+right of it a column holds the compensation capacitor, the feedback capacitor and the readout resistor, with
+the 8 pF readout capacitor at the right end.
+
+Matching
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Drawn as
+     - Order along the row
+   * - ``xinput``, ``xreference``
+     - 12 two-finger units of 10 um, one dummy finger at each end (all terminals on ``tail``)
+     - ABBA ABBA ABBA
+   * - ``xtop_a``, ``xtop_b``
+     - 12 one-finger units of 6.5 um, one dummy at each end (all terminals on ``avdd``)
+     - ABBA ABBA ABBA
+   * - ``xfold_cascode_a``, ``xfold_cascode_b``
+     - 4 one-finger units of 8 um
+     - ABBA
+   * - ``xmirror_cascode_a``, ``xmirror_cascode_b``
+     - 4 one-finger units of 5 um
+     - ABBA
+   * - ``xmirror_a``, ``xmirror_b``
+     - 4 one-finger units of 3 um
+     - ABBA
+   * - buffer pairs, NMOS and PMOS half
+     - 4 one-finger units of 10 um each
+     - ABBA
+   * - ``xdegeneration_a``, ``xdegeneration_b``
+     - two 26 um rppd stripes side by side
+     - A B
+
+The mirror, mirror cascode and fold cascode units sit in columns on one pitch (2.78 um), so that the drain of
+an A unit meets the A source or drain of the row above at the same x, and each side of a pair has the same
+stripe lengths. The finger counts of the netlist are kept, so the schematic did not change. Magic extracts
+every finger as a device of its own, and LVS merges them again.
+
+Routing
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Direction
+     - Nets
+   * - Metal1
+     - vertical
+     - source, drain and gate drops from each finger to its track, and the avss column left of the block
+   * - Metal1
+     - horizontal
+     - avss rail at the bottom, avdd rail at the top
+   * - Metal2
+     - horizontal
+     - channel tracks, one net a track, drawn from the leftmost to the rightmost connection
+   * - Metal3
+     - vertical
+     - spines between channels (the corridor, ``mirror`` beside its column, ``fold_a`` and ``fold_b`` side by
+       side in the middle), and the port lines
+   * - Metal5
+     - plates
+     - bottom plates, with their straps to the avss rail and to ``out_fast``
+   * - TopMetal1
+     - horizontal
+     - tabs from the top plates to their via stacks
+
+The script checks its own drops and spines. Two nets whose Metal1 drops or Metal3 spines would touch stop it,
+and a second via of one net on one track closer than the via rules allow is drawn as a Metal1 bridge instead.
+
+.. list-table:: Ports, labelled on Metal3 in the top cell
+   :header-rows: 1
+
+   * - Port
+     - Drawn as
+   * - ``ib``, ``vref``, ``rst_hb``, ``avdd``
+     - spine from its track down to the bottom edge
+   * - ``avss``
+     - 1 um line on the avss rail at the bottom edge
+   * - ``rst_h``
+     - 1 um stub with no device, because the netlist does not connect it
+   * - ``in``, ``out_fast``
+     - spine at the tab of the feedback and compensation capacitor
+   * - ``out``
+     - via stack at the tab of the readout capacitor
+
+Wells and taps
+~~~~~~~~~~~~~~
+
+One avdd well covers the two PMOS rows and holds every PMOS with its body on ``avdd``. The buffer's PMOS pair
+has its well on ``buffer_p_tail``, 1.84 um from the avdd well, with its own ntap. Each ntap is at least 1.24 um
+inside its well. Substrate taps lie along the avss rail and in the mirror rows, where they reach ``avss``
+through a track of their own and the avss column. One ThickGateOx shape covers the transistor block, and
+none covers the resistors or the capacitors.
+
+Sign-off
+~~~~~~~~
+
+``signoff run signoff/integrator.toml`` ends SIGNOFF PASS: DRC with no errors, LVS match, the extracted
+netlist (468.7 fF of wiring) and the phase margin row at every corner. The row is the lowest phase margin of
+the idle, dump and reset states in ``benches/integrator_loop.sp``, which opens the loop as the channel's
+stability bench does, with the sensor's 1 pF, the removal array at code 16, the replica and the comparator
+as schematics around the extracted integrator. The schematic column is ``signoff sim signoff/integrator.toml
+integrator_loop --schematic`` with the same options.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - phase margin idle, dump, reset, extracted (deg)
+     - 68.9, 74.9, 68.5
+     - 68.8, 75.2, 71.4
+     - 69.0, 75.5, 71.6
+     - 69.1, 74.6, 68.2
+   * - phase margin idle, dump, reset, schematic (deg)
+     - 74.1, 79.9, 73.7
+     - 74.2, 80.3, 76.0
+     - 74.3, 80.5, 76.2
+     - 74.2, 79.5, 73.4
+   * - crossover idle, extracted and schematic (MHz)
+     - 45.7, 49.3
+     - 42.1, 45.4
+     - 40.0, 43.1
+     - 49.5, 53.4
+
+The drawn block gives up 5 to 6 degrees. Most of the wiring sits on the high-impedance nodes of the fold
+(``fold_a`` 44.3 fF and ``fold_b`` 41.2 fF, the tracks along the input pair and the PMOS sources and their
+spines), and ``out_fast`` carries 41.2 fF and ``in`` 55.0 fF, each as the sum of the extracted capacitors on
+the node.
+
+The configuration takes the options of ``signoff/core.toml`` except for the shunts: ``rshunt=1e13
+gmin=1e-15`` in place of ``rshunt=1e12``. The deck starts the operating point at ``vref`` 2.1 V and refuses
+an operating point with ``vref`` more than 20 mV from the bias block's ``raw`` or ``in`` more than 20 mV from
+``vref``. On all four corners the operating point converges without the transient fallback, with ``vref``
+4.2 to 6.0 mV below ``raw``.
+
+.. figure:: ../plots/integrator_layout.png
+   :width: 100%
+
+   Drawn integrator cell from ``layout/plot.py`` (layout, not a simulation), in the kit's layer colours:
+   Metal1 blue, Metal2 grey, Metal3 red, rppd bodies rust, Activ and NWell green, MIM and TopMetal1
+   outlined.
+
+Layout failures
+~~~~~~~~~~~~~~~
+
+pSD spacing between PMOS units
+   The PMOS units were first placed 0.6 um apart, as the NMOS units are. The PCell draws pSD 0.18 um beyond
+   Activ, which left 0.24 um between units (pSD.b, 0.31 um). The PMOS units are now 0.8 um apart.
+
+Fold cascodes far from an ntap
+   The fold cascodes at the right end of their row were more than 20 um from any ntap (LU.a). An ntap on
+   ``avdd`` was added right of them, which moved the mirror and cascode columns 1.5 um to the left.
+
+Vias of one net side by side
+   Where a drop from the row below and one from the row above reached the same track within a few tenths of
+   a micrometre (``tail``, ``drive``, and the gate and drain of the ``cascode_p`` diode), their two Via1
+   overlapped or came too close (V1.a, V1.b, M1.b). The second drop now joins the first via with a Metal1
+   bridge.
+
+``vref`` pulled down by the shunts of the split input pair
+   With ``rshunt=1e12``, the first extracted runs found ``vref`` at 1.20 V and ``in`` with it, about 0.94 V
+   below ``raw``, or fell back to a transient operating point. The bias block holds ``vref`` through a
+   subthreshold device that passes a few picoamperes. Each of the 12 extracted ``xreference`` fingers adds
+   its own shunts and gmin conductances where the schematic has one device, and together they draw more than
+   that device gives. In an ngspice run with the schematic integrator and only the input pair split into
+   fingers, ``vref`` fell to 1.20 V in the same way, with ``rshunt=1e13`` it stayed 6 mV below ``raw``,
+   and with the pair unsplit it stayed 19 mV below. The configuration therefore runs with ``rshunt=1e13
+   gmin=1e-15`` and the deck's start point and check above.
+
 Open items
 ----------
 
 - The figures in the Results table above are from the first cut with a 4 pF readout capacitor and the first
   replica. The sign-off run gives the present ones (README).
+- With the options of ``signoff/rotiq.toml`` (``rshunt=1e12``), the channel's benches on the extracted
+  integrator find ``vref`` pulled down as described under Layout failures. ``signoff sim`` gave no
+  operating point for the stability bench at ss_hot, a plate that does not move in the settle bench at
+  ss_cold, and 515.5 e with ``out_fast`` at 0.60 V in the noise bench at ss_hot. A copy of that
+  configuration with ``rshunt=1e13 gmin=1e-15``, run outside the project, gave the figures below. The
+  channel's configuration is unchanged, so its stability, settle and noise rows fail on the extracted
+  integrator until its shunt options or the ``vref`` drive of the bias block change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - extracted integrator
+     - schematic integrator
+   * - stability, ss_hot: phase margin (deg)
+     - 69.0
+     - 74.3
+   * - settle, ss_cold: settling time (ns)
+     - 52.9
+     - 46.0
+   * - noise, ss_hot: input noise (e rms, .noise estimate)
+     - 443.9
+     - 448.7
 
 Design notes
 ------------
