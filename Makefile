@@ -5,7 +5,7 @@ BENCH ?= packet
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps rtl synth bench trim overload headroom fixed-precharge stress records crossings layout layout-plot model-args logic drift flow pytest signoff test clean
+.PHONY: all deps rtl synth bench trim overload headroom fixed-precharge stress records crossings power-up layout layout-plot model-args logic drift flow pytest signoff test clean
 
 all: rtl synth
 
@@ -42,21 +42,31 @@ headroom: deps
 # outside CI: packet against the input node level with the replica's input follower on in and on vref, at tt
 fixed-precharge: deps all layout
 	signoff extract signoff/core.toml removal replica
+	signoff extract signoff/integrator.toml integrator
 	$(PYTHON) -m rotiq.fixed_precharge
 
 # outside CI: gate and junction stress of the 3.3 V devices over one event at AVDD 3.6 V, ff hot and tt
 stress: deps all layout
 	signoff extract signoff/core.toml removal replica
+	signoff extract signoff/integrator.toml integrator
 	$(PYTHON) -m rotiq.stress
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges, with the drawn core extracted
 crossings: deps all layout
 	signoff extract signoff/core.toml removal replica
+	signoff extract signoff/integrator.toml integrator
 	$(PYTHON) -m rotiq.crossings
+
+# outside CI: the front end from its operating point and from a supply ramp, at the crossings whose runs need the ramp
+power-up: deps all layout
+	signoff extract signoff/core.toml removal replica
+	signoff extract signoff/integrator.toml integrator
+	$(PYTHON) -m rotiq.power_up
 
 # outside CI: the packet from -20 to 85 C at the code trimmed at 27 C, core with the bias at tt, extracted
 drift: deps all layout
 	signoff extract signoff/core.toml removal replica
+	signoff extract signoff/integrator.toml integrator
 	$(PYTHON) -m rotiq.drift
 
 # the logic bench and the long records run the model with the parameters that the model bench fits at tt

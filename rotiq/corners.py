@@ -14,7 +14,7 @@ CONFIG = spice.ROOT / "signoff" / "rotiq.toml"
 LIMITS = spice.ROOT / "signoff" / "rotiq.limits.toml"
 PASSIVE = ("typ", "wcs", "bcs")
 EXTRACTED = spice.ROOT / "build" / "extracted"
-DRAWN = ("removal", "replica")
+DRAWN = ("removal", "replica", "integrator")
 
 
 class CornerError(ValueError):

@@ -9,7 +9,8 @@ from pathlib import Path
 
 from . import spice
 
-CONFIGS = {"rotiq": spice.ROOT / "signoff" / "rotiq.toml", "core": spice.ROOT / "signoff" / "core.toml"}
+CONFIGS = {"rotiq": spice.ROOT / "signoff" / "rotiq.toml", "core": spice.ROOT / "signoff" / "core.toml",
+           "integrator": spice.ROOT / "signoff" / "integrator.toml"}
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 OUTPUT = spice.ROOT / "doc" / "results.rst"
 
@@ -19,12 +20,13 @@ SOURCES = {
     "bias_kick": "schematic (bias)",
     "comparator": "schematic",
     "sequence": "schematic",
-    "model": "model, fitted to block runs with the core extracted",
+    "model": "model, fitted to block runs with the core and integrator extracted",
     "logic": "model",
     "flow": "routed layout",
     "trim_reach": "transistors, core schematic with the bias",
+    "integrator_loop": "integrator extracted, its loads schematic",
 }
-EXTRACTED = "transistors, core extracted"
+EXTRACTED = "transistors, core and integrator extracted"
 
 
 class ResultsError(ValueError):
