@@ -41,6 +41,8 @@ ccount count0 0 5f
 covf ovf 0 5f
 
 * the run window is one event period at 1 uA (500 fC / 1 uA), from just before the first event
+* reltol 1e-3 as in the event deck: at tt the total moved by 0.02 % against 1e-4 and the run takes half the time
+.option reltol=1e-3
 .tran 1n 1.7u
 .meas tran avdd_idle avg i(vavdd) from=350n to=600n
 .meas tran dvdd_idle avg i(vdvdd) from=350n to=600n
