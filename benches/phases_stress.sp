@@ -140,7 +140,7 @@ cwire_trim_h0 trim_h0 0 5f
 .save v(xunit4_1.bottom) v(xunit4_2.bottom) v(xunit4_3.bottom) v(xunit4_4.bottom) v(xunit4_5.bottom) v(xunit4_6.bottom)
 .save v(xunit4_7.bottom) v(xunit4_8.bottom) v(xunit4_9.bottom) v(xunit4_10.bottom) v(xunit4_11.bottom) v(xunit4_12.bottom)
 .save v(xunit4_13.bottom) v(xunit4_14.bottom) v(xunit4_15.bottom)
-.tran 0.02n 480n
+.tran 0.1n 480n
 
 .control
 run
