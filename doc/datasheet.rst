@@ -427,7 +427,7 @@ Switch gates see the full ``avdd``, up to 3.6 V, above the 3.3 V rating of the p
 at least the rated channel length of its device type. ``make stress`` runs the channel with the core
 extracted through reset and one event at 1 uA and records every 3.3 V device's largest terminal voltages.
 
-.. list-table:: Stress at AVDD 3.6 V, 206 devices, make stress
+.. list-table:: Stress at AVDD 3.6 V, 248 devices, make stress
    :header-rows: 1
 
    * - Condition
@@ -436,20 +436,23 @@ extracted through reset and one event at 1 uA and records every 3.3 V device's l
      - Largest gate to source (V)
      - Largest gate to drain (V)
    * - ff, rppd and MIM bcs, 85 C, DVDD 1.32 V
-     - 84
-     - 45
-     - 4.13
-     - 4.06
+     - 115
+     - 26
+     - 3.614
+     - 3.622
    * - tt, 27 C, DVDD 1.32 V
-     - 84
-     - 46
-     - 4.18
-     - 4.06
+     - 115
+     - 27
+     - 3.611
+     - 3.620
 
-Every device whose gate swings rail to rail exceeds 3.3 V at AVDD 3.6 V. The gates above AVDD are all in
-the phases block: when a dvdd input falls, the level shifters' internal nodes undershoot to about -0.6 V and
-their outputs overshoot to about 3.74 V, so their pmos see up to 4.18 V. Outside the phases block the largest
-is the removal precharge switch, 3.68 V from gate to bulk at tt.
+Every device whose gate swings rail to rail exceeds 3.3 V at AVDD 3.6 V. A gate counts as over AVDD when it sees
+more than AVDD plus 10 mV. Of these, 12 are in the phases block, whose devices see at most 3.614 V, and the
+rest are in the removal array. The largest figure is 3.62 V from gate to drain
+at a trim switch that is on, whose bottom plate is pulled about 20 mV below avss when the plate falls.
+The phases block alone, loaded by its switch gates and with every input toggled (phases_stress bench,
+schematic, every corner at AVDD 3.6 V), reads 3.611 to 3.614 V against the row's 3.6 V and keeps every node
+within 0.09 V of the rails.
 
 Layout
 ------

@@ -158,94 +158,71 @@ Note that the Icarus outputs stay unknown until the first input edge, and the da
 Phases
 ------
 
-``ip/phases.sp`` contains ``phases`` and its helper subcircuits ``phases_shift``, ``phases_nor`` and ``phases_inv``.
+``ip/phases.sp`` contains ``phases`` and its helper subcircuits ``phases_shift``, ``phases_nor``, ``phases_inv`` and ``phases_soft``.
 
-Each input drives a minimum lv inverter on dvdd, and the input and its complement drive the two 4u/0.45u hv nmos pull-downs of a cross-coupled pair. The pair's pmos are 0.5u/1u, so 1.08 V of gate drive wins against them at ss, -20 C and avdd 3.6 V. Two hv inverters follow (1u/0.45u nmos, 2u/0.4u pmos). The first gives X_hb and the second X_h, so X_hb leads X_h by one inverter.
+Each input enters ``phases_shift`` through three lv inverters on dvdd. Two of them drive the hv pull-downs, in_d in phase with the input and in_b inverted. Both rise fast through a 1u/0.13u pmos and fall slowly through a 0.15u/2u nmos, so at every input edge the pull-down that takes over is on before the other lets go. A 10 fF MIM capacitor on each holds it near dvss while the input moves. Each pull-down is a 4u/0.45u hv nmos under a 4u/0.45u cascode whose gate is on avdd. The two pull-downs set a latch of cross-coupled inverters with 0.3u/0.5u pmos, weak enough that 1.08 V of gate drive wins against them at ss, -20 C and avdd 3.6 V, and 0.5u/0.45u nmos keepers. Each latch node carries 20 fF of MIM. The latch node ``high`` follows the input.
 
-For pre and dump the first stage is a NOR instead of an inverter. The pre NOR takes the shifted complement of pre and the final dump_h, and the dump NOR takes the shifted complement of dump and the final pre_h. A phase can therefore rise only after the other has fallen below the NOR threshold, and both of its outputs move after both of the other's. The feedback nmos of the NOR is twice the input nmos to pull that threshold down.
+Every hv gate that switches is reached through ``phases_soft`` (40 kohm of rppd and 20 fF of MIM), except the feedback inputs of the NOR gates. For rst and the trim bits the softened latch node drives an inverter to X_hb and, through a second softener, an inverter to X_h. The inverters have 1u/0.45u nmos and 2u/0.4u pmos.
 
-No current flows in any static state. The avdd current in a static state is below 2 nA at ff, 85 C.
+For pre and dump an inverter after the latch gives the complement of the input, which enters a NOR through a softener. The pre NOR takes the final dump_h and the dump NOR takes the final pre_h, so a phase can rise only after the other has fallen below the NOR threshold at the switch gate itself. The NOR output passes a softener and an inverter to X_hb, and another softener and inverter to X_h. The NOR's pmos stack node is recharged from avdd by ``xp_restore`` while the feedback input is high. Its gate is the feedback inverted after a softener (pre_late, dump_late), so the restore lets go only after ``xp_feedback`` has turned on.
+
+No static state has a conducting path from avdd to avss.
 
 Results
 -------
 
-The phases block was run by hand with 30 fF on every output. Its pre and dump inputs had one clock of gap, then a forced overlap of 10 ns at one end and 5 ns at the other, then both switching at the same instant. The overlap column is the highest level at which both switches are driven on at once, taking each switch drive as the larger of X_h and avdd minus X_hb.
+``benches/phases_stress.sp`` runs the block alone at avdd 3.6 V and the corner's own dvdd. Each input comes from a source through 1 kohm and an sg13g2_buf_1, as from the sequencer. Every output drives the devices that it drives in the removal array and the integrator, at their sizes there, with the MIM units and the plate, vpre held at 0.3 V, the input node at 2.1 V and 5 fF of wire on each output. The run goes through one event in order, dump requested before precharge opens, precharge requested back before dump opens, both switching at the same instant, rst both ways and every trim bit both ways. ``python3 -m rotiq.phases_stress`` prints the largest voltage between any two terminals of an sg13_hv device of the block or of a gate load (``stress_v``), and the lowest and highest voltage of any node of the block. The delays and the overlap were read by hand from the waveforms of the same runs. The overlap is the time during which pre_h is above avdd/2 while dump_hb is below it.
 
-.. list-table:: Phases, hand runs
+.. list-table:: Phases stress bench, signoff sim, schematic, avdd 3.6 V
    :header-rows: 1
 
-   * - Process
-     - avdd (V)
-     - dvdd (V)
-     - Temp (C)
-     - dump to dump_h rise (ns)
+   * - Corner
+     - stress_v (V)
+     - Lowest node (V)
+     - Highest node (V)
      - pre to pre_h fall (ns)
-     - dump_h 10 to 90 % (ns)
-     - gap under overlap (ns)
-     - overlap (V)
-     - avdd static current
-   * - tt
-     - 3.3
-     - 1.2
-     - 27
-     - 0.63
-     - 1.18
-     - 0.32
-     - 0.53
-     - 0.20
-     - 11 pA
-   * - ss
-     - 3.6
-     - 1.08
-     - -20
-     - 0.88
-     - 1.33
-     - 0.35
-     - 0.55
-     - 0.18
-     - 0.2 pA
-   * - ss
-     - 3.0
-     - 1.08
-     - -20
-     - 0.86
-     - 1.44
-     - 0.39
-     - 0.62
-     - 0.13
-     - 0.1 pA
-   * - ss
-     - 3.0
-     - 1.08
-     - 85
-     - 0.99
-     - 1.78
-     - 0.47
-     - 0.74
-     - 0.17
-     - 64 pA
-   * - ff
-     - 3.6
-     - 1.32
-     - 85
-     - 0.55
-     - 1.08
-     - 0.29
-     - 0.48
-     - 0.27
-     - 1.7 nA
-   * - ff
-     - 3.0
-     - 1.32
-     - 85
-     - 0.61
-     - 1.27
-     - 0.33
-     - 0.56
-     - 0.21
-     - 1.3 nA
+     - dump to dump_hb fall (ns)
+     - dump to dump_hb rise (ns)
+     - pre to pre_h rise (ns)
+     - Overlap (ns)
+   * - tt, dvdd 1.2 V
+     - 3.6107
+     - -0.083
+     - 3.610
+     - 4.99
+     - 6.45
+     - 3.92
+     - 7.64
+     - 0
+   * - ss_cold, dvdd 1.08 V
+     - 3.6114
+     - -0.088
+     - 3.611
+     - 7.08
+     - 8.07
+     - 5.86
+     - 9.44
+     - 0
+   * - ss_hot, dvdd 1.08 V
+     - 3.6121
+     - -0.078
+     - 3.611
+     - 7.56
+     - 9.43
+     - 6.24
+     - 10.84
+     - 0
+   * - ff_hot, dvdd 1.32 V
+     - 3.6138
+     - -0.085
+     - 3.609
+     - 4.15
+     - 6.13
+     - 3.19
+     - 7.17
+     - 0
 
-At ss, -20 C and avdd 3.6 V the shifter still switches at dvdd 0.9 V with 10 ns of delay and fails at 0.8 V. With the NOR feedback removed, the same forced overlap drives both switches fully on (3.3 V at tt), which shows that the overlap column measures what it should.
+Every node stays within 0.09 V of the rails. The row ``phases_stress`` (at most 3.6 V) is missed by 11 to 14 mV at every corner. What is left is the overshoot of nodes that a CMOS stage drives to a rail. When the stage's input starts to move, its gate-drain capacitance pushes the output past the rail before the opposite device takes over, and the held device brings it back through its on-resistance. The largest cases are the NOR feedback inputs (dump_h and pre_h pushed about 11 mV below avss by the other NOR's output edge) and the latch nodes at ff_hot. Every stage that swings rail to rail at avdd 3.6 V shows some of this, so the row can only be met by swings that stop short of the rails or by stacked devices. Neither has been tried.
 
 The synthesised netlist was simulated as transistors by hand at tt (1.2 V, 27 C) for 2.1 us, with a trip every 400 ns. It drew 20.8 uW on average and 14.3 uW while idle, and gave a dump of 160 ns with 20 ns from pre falling to dump rising. The testbench also passes 25 of 25 checks on ``build/synth/sequencer.v`` with the kit's Verilog models, whose specify blocks Icarus cannot read and were removed for that run.
 
@@ -263,19 +240,24 @@ Sequence bench
      - gap2_ns
      - events
    * - tt
-     - 160.52
-     - 19.48
-     - 19.48
+     - 157.10
+     - 22.90
+     - 22.89
+     - 3
+   * - ss_cold
+     - 157.05
+     - 22.95
+     - 22.95
      - 3
    * - ss_cold, avdd 3.6 V
-     - 160.37
-     - 19.63
-     - 19.63
+     - 157.60
+     - 22.39
+     - 22.39
      - 3
    * - ff_hot
-     - 160.53
-     - 19.48
-     - 19.47
+     - 156.95
+     - 23.05
+     - 23.05
      - 3
 
 Logic bench and reset test
@@ -339,3 +321,29 @@ Design notes
 **Stuck testbench.** A counter that never reaches 4095 left the saturation test waiting forever. A watchdog now fails the run after 3 ms of simulated time.
 
 **Duplicate helper cells.** signoff drops the bench's copy of ``phases`` but not of its helper subcircuits, so ngspice warns that they are defined twice and keeps the first copy. Both copies come from the same file.
+
+**Shifter overshoot at avdd 3.6 V.** In the first cut the 4u pull-downs drove the latch nodes of the shifters directly from the dvdd inputs. When an input fell, the pull-down released its node while nothing else held it, and its gate-drain and channel charge took the node to -0.53 V. When an input rose, the same capacitance lifted the other node, held only by the weak pmos, to 3.79 V. The pmos gates then saw up to 4.13 V (phases_stress deck, ff_hot). The pull-downs are now cascoded, the latch has nmos keepers, the pull-down gates overlap so that a released node is already being pulled up, and every switching hv gate is driven through a softener. Each step exposed the next coupling path, as the table shows (phases_stress deck at ff_hot, schematic, run in ngspice with the corner's kit files).
+
+.. list-table:: Phases designs at avdd 3.6 V
+   :header-rows: 1
+
+   * - Design
+     - stress_v (V)
+     - Limiting node
+   * - first cut
+     - 4.135
+     - latch nodes at -0.53 V and 3.79 V
+   * - cascoded pull-downs, gate drives that rise fast and fall slowly
+     - 3.692 (4.600 at ss_cold)
+     - NOR stack node kicked to -1.0 V at ss_cold when the feedback pmos turns on
+   * - latch keepers, NOR stack restore, latch read through an inverter
+     - 3.784
+     - inverter edges of 60 to 160 ps drive the outputs to -0.18 V and 3.70 V
+   * - softener before every switching hv gate
+     - 3.847
+     - a softened NOR feedback input kicked to -0.25 V by the NOR's own output edge
+   * - NOR feedback from X_h, 20 fF on the latch nodes, smaller latch pmos and NOR, 10 fF on in_b and in_d
+     - 3.614
+     - present design
+
+**Settle operating point at ss_hot.** With the present phases block the operating point of the settle bench at ss_hot no longer converges (gmin and source stepping fail), ngspice falls back to a transient operating point, and the settle row reads 921 ns against 200 ns (signoff sim, ss_hot). The block's inputs are the same in the sizing operating point, which converges, and in the transient one, which does not, so the failing solve is the front end with the reset closed and the sizing path removed. Changes that do not alter any DC level of the block flip the outcome (a 0.15u/2u in place of a 0.15u/1u lv pull-down, or adding the latch keepers to a version that converged). The same fallback is on the pending list for the crossing at ff, 85 C and AVDD 3.0 V. It is not mended.
