@@ -115,6 +115,8 @@ cwire_trim_h2 trim_h2 0 5f
 cwire_trim_h1 trim_h1 0 5f
 cwire_trim_h0 trim_h0 0 5f
 
+* every circuit node of the block and its loads; a plain save also writes the models' internal nodes,
+* about 1100 columns. a node that the block gains must be added here, or the measurement fails
 .save v(avdd) v(dump) v(dump_h) v(dump_hb) v(dvdd) v(in)
 .save v(out_fast) v(plate) v(pre) v(pre_h) v(pre_hb) v(rst)
 .save v(rst_h) v(rst_hb) v(trim0) v(trim1) v(trim2) v(trim3)
