@@ -74,6 +74,11 @@ set charge = "$&q_xray_c"
 alterparam sizing=0
 alterparam q_xray=$charge
 reset
+
+* with the reset closed, Newton alone misses the operating point at some corners, and the fallback then holds
+* the supplies for only 10 us, which leaves the gigaohm vref filter moving. the fallback now ramps the supplies
+* from zero over 10 us and holds them to 60 us, as the chip starts
+optran 1 1 1 100n 60u 10u
 run
 wrdata settle.txt v(xfrontend.xremoval.plate) v(dump) v(xfrontend.out_fast) v(xfrontend.vth)
 

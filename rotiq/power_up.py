@@ -42,7 +42,7 @@ def same(node_difference, supply_difference):
 
 def run(crossing, cells):
     folder = FOLDER / crossings.label(crossing)
-    (folder / "cells.spice").parent.mkdir(parents=True, exist_ok=True)
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(corners.netlist(cells, corners.DRAWN))
     environment = {**corners.spiceinit(folder), **crossings.variables(crossing, folder)}
     log = spice.run(crossings.deck(DECK, crossing, folder, cells), folder, "run", environment)
