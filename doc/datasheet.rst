@@ -10,8 +10,9 @@ residual, read at ``out``, so the full well is 4095 packets (2.05 nC).
 The precharge level ``vpre`` and the comparator threshold ``vth`` are both level-shifted copies of the input
 node, taken by a source-follower replica (dynamic thresholding). When the input node drifts with current or
 with a burst, the precharge and the threshold move with it, and nothing in the packet path refers to a fixed
-rail. The replica tracks the input node with a gain of 0.34 to 0.38, so the packet moves 18 fC for 100 mV on
-the input node instead of 27.5 fC with a fixed precharge (Dynamic thresholding, below).
+rail. The drawn replica tracks the input node with a gain of only 0.33 to 0.37, below the 0.85 of the
+project's tracking_gain row, so the packet moves 18 fC for 100 mV on the input node instead of 27.5 fC with a
+fixed precharge (Dynamic thresholding, below).
 
 .. image:: plots/event_1u.png
 
@@ -88,8 +89,8 @@ Performance
 
 Every row of the specification and of the project is listed below at every corner, from the sign-off run
 named in the README. The last column says where each figure comes from. Transistor benches simulate the
-removal array and the replica as their extracted layouts and the other blocks as schematics with junction
-areas and estimated wire loads, with the sequencer in ``d_cosim``. The model rows come from the real-number
+removal array, the replica and the integrator as their extracted layouts and the other blocks as schematics
+with junction areas and estimated wire loads, with the sequencer in ``d_cosim``. The model rows come from the real-number
 model fitted at each corner to block runs of that corner. A row judged at tt alone runs its own corners
 (trim_reach, flow) or has none (logic).
 
@@ -311,8 +312,10 @@ with one event at each level, on the schematic replica in both cases.
 The replica moves the packet by 18.3 fC for 100 mV on the input node, the fixed precharge by 27.5 fC, so the
 dynamic thresholding takes out a third of the dependence. The input node moves 2.3 mV from 10 nA to 1 uA,
 which changes the packet by 0.084 % with the replica and by 0.126 % with the fixed precharge. The gain is
-limited by the followers' bodies at avss (tracking gain 0.34 to 0.38). The extracted replica gives the same
-figures within 0.15 fC.
+limited by the followers' bodies at avss. The replica bench's tracking_gain reads 0.352, 0.339, 0.326 and
+0.366 at tt, ss_cold, ss_hot and ff_hot (extracted), against the row's 0.85. A replica with its output follower
+inside a feedback loop reaches 0.997 to 0.999 on the schematic but is not yet drawn (replica design note). The
+extracted replica gives the same figures within 0.15 fC.
 
 .. image:: plots/fixed_precharge.png
 
@@ -461,6 +464,14 @@ The drawn core is the removal array (1600 um2, the four main units and 31 trim u
 a ring of dummies) and the replica (13500 um2, most of it the two 5 pF capacitors). ``signoff/core.toml``
 judges its DRC, LVS and the core row on the extracted netlist.
 
+The integrator is drawn as well (14224 um2, 175.8 um by 80.9 um). Its input pair is 12 two-finger units in
+ABBA order with a dummy at each end, and the fold sources, fold cascodes, mirror cascodes and mirrors are ABBA
+groups stacked in columns on one pitch, so each net of a pair meets the next row at the same place. The 8 pF
+readout capacitor takes most of the area. ``signoff/integrator.toml`` judges its DRC and LVS and the phase
+margin of the extracted cell with its real loads (68.2 to 69.0 degrees over the corners).
+
 .. image:: plots/removal_layout.png
 
 .. image:: plots/replica_layout.png
+
+.. image:: plots/integrator_layout.png

@@ -281,8 +281,8 @@ specification once they ran. The cases below were found by those runs.
      - The phases block's level shifters overshoot when a dvdd input falls. At AVDD 3.6 V their outputs reach
        about 3.74 V and their pmos gates see up to 4.19 V, 0.9 V above the 3.3 V rating.
      - moderate
-     - None yet. The stress is measured and stated in the datasheet.
-     - ``make stress``.
+     - Mended under DR-37.
+     - ``make stress``, ``phases_stress`` bench.
    * - DR-34
      - The replica's follower chain tracks the input node with a gain of 0.34 to 0.38, not 0.6 as its note
        said, so an input drift moves the packet more than budgeted (0.08 % for 2.3 mV).
@@ -304,3 +304,56 @@ specification once they ran. The cases below were found by those runs.
      - The model carries a pair term for each lower bit with bit 4, fitted from codes 17, 18, 20 and 24. On
        the 32 codes at ff_hot it then misses none by more than 0.51 fC. Code 31 stays out of the fit as a check.
      - Model bench (``model.fit_misfit_fc``, ``model.check_code31_fc``, ``model.agreement_pct`` at ff_hot).
+
+Review of the landing with the drawn core, model, logic and flow
+----------------------------------------------------------------
+
+The netlists and runs of that landing were read against the specification. These cases were found there,
+not in a review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-37
+     - **The level shifters overstress their pmos gates.** At AVDD 3.6 V the phases shifters undershoot to
+       about -0.6 V and overshoot to about 3.74 V when a dvdd input falls, so pmos gates see up to 4.18 V.
+     - serious
+     - The pull-downs sit under cascodes, the latch holds its low side with nmos keepers, and every switching
+       gate is fed through an RC softener. Every node of the block now stays within 0.09 V of the rails.
+       RESULT_PHASES
+     - ``phases_stress`` bench, project row ``phases_stress`` (at most 3.6 V at AVDD 3.6 V, every corner);
+       ``make stress`` for the whole channel.
+   * - DR-38
+     - **Two crossing runs fall back to a transient operating point.** Settle at ff, 85 C, AVDD 3.0 V read
+       927 ns, and the channel at ss with rppd bcs and MIM wcs read 0.98 %. A failed operating point can hide
+       a second state of the bias or a latch.
+     - serious
+     - The front end brought up from a supply ramp from zero reaches the state of its operating point within
+       a few millivolts (the reference's power-up bypass), with the bias running and neither the integrator
+       nor the replica latched, so there is no second state. The fallback had stopped after 10 us with the
+       gigaohm vref filter still moving. The settle and event decks now start Newton near the reference, and
+       where Newton still fails the settle deck and the crossing runs take the operating point from a supply
+       ramp. RESULT_CROSSINGS
+     - ``make power-up`` (operating point against the ramped state), ``make crossings``.
+   * - DR-39
+     - **The replica tracks the input node with a gain of 0.34 to 0.38**, so the packet moves 18.2 fC for
+       100 mV on the input node against 27.5 fC with a fixed precharge, and bursts above 1 pC read low.
+     - serious
+     - A replica with its output follower inside a feedback loop tracks with 0.997 to 0.999 on the schematic
+       (replica note), but its operating point is marginal and its cell is not drawn, so the drawn chain
+       stays. The row is listed as unmet with its figures.
+     - ``replica`` bench, project row ``tracking_gain`` (at least 0.85, every corner); ``make
+       fixed-precharge``.
+   * - DR-40
+     - No circuit fault was caught on a model figure. The layout slip of the main capacitors moved the
+       model's trimmed packet, but its entry was judged by ``trim_reach``.
+     - minor
+     - A circuit slip, the replica's drop resistor sized at a third of its length and drawn to match, is
+       judged by ``packet_trimmed``. RESULT_FAULT
+     - Fault entry ``replica_drop_short.patch`` (``spec:packet_trimmed``).

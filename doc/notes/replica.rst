@@ -51,6 +51,61 @@ After a dump, closing precharge shares 500 fC onto ``vpre``. The 5 pF decoupling
 bench's packet at the sequencer's shortest spacing (17 clocks) lies within 0.07 % of the packet after a long
 idle.
 
+Tracking gain
+-------------
+
+The row ``tracking_gain`` asks for at least 0.85 from ``in`` to ``vpre`` at every corner. The replica bench
+holds a second replica, with the removal array on ``vpre`` and the comparator on ``vth``, 1 kohm behind the
+channel's input node plus an offset, with its bias currents copied from the bias block's output branches, and
+takes the gain from two operating points 0.1 V apart. The chain above misses the row at every corner
+(``signoff sim signoff/rotiq.toml replica --corner C``, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - tracking_gain
+     - 0.352
+     - 0.339
+     - 0.326
+     - 0.366
+
+The followers' body effect cannot be removed in the drawn core, because the kit's LVS in Magic has no
+isolated p-well, so an NMOS follower must keep its body at avss. The designs below were measured against the
+row on the schematic, in a harness with the core's loads and the input node 1 kohm behind vref. The last one
+meets the gain but is not yet the block: its operating point is marginal, and its layout is not drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Tracking gain
+     - What failed
+   * - this chain: NMOS follower, PMOS follower, gate-source multiplier, NMOS output follower
+     - 0.33 to 0.37
+     - body effect of the NMOS stages and the output follower's resistor load
+   * - loop: an amplifier forces ``copy`` = vpre + V_ls onto ``in`` through the output follower's gate,
+       with two weak-inversion PMOS followers as the lift
+     - 1.00
+     - V_ls fell 7 % from -20 to 85 C, and the noise row read 534 e at ss_hot
+   * - the same loop with a zero-temperature PMOS lift fed by a mirrored bias current
+     - 1.00
+     - noise row 730 e at ss_hot, the bias block's flicker noise through the lift current
+   * - the same loop with the lift current a gate-source voltage over 500 um of rppd, an NMOS pair of
+       1u/40u on an rppd tail of about 1.2 Mohm, and 10 pF on the amplifier output (crossover near 60 kHz)
+     - 0.997 to 0.999
+     - V_ls 1.72 to 1.82 V, noise row 381 to 432 e, settling 31 to 41 ns and 0.999 mW at tt, but the
+       channel's operating point then fails source stepping at ss_cold and ss_hot for the correct junction
+       areas of the pair, and the fallback leaves the slow loop unsettled (vpre at 0.03 V)
+
+A faster loop recovers from the fallback, but a 2 pF compensation capacitor raised the noise row to 466 e at
+ss_hot. The loop replica needs an operating point that converges without the fallback, for example a start-up
+path that holds ``drive`` near its working level, before its cell is drawn.
+
 Level shift over the crossings
 ------------------------------
 
