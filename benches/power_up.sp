@@ -33,16 +33,6 @@ cout out 0 50f
 set num_threads=1
 option numdgt=7
 
-* operating point
-op
-let op_in_v = v(in)
-let op_vref_v = v(xfrontend.vref)
-let op_vth_v = v(xfrontend.vth)
-let op_vpre_v = v(xfrontend.vpre)
-let op_out_fast_v = v(xfrontend.out_fast)
-let op_supply_ua = -i(vavdd)*1e6
-print op_in_v op_vref_v op_vth_v op_vpre_v op_out_fast_v op_supply_ua
-
 * supplies from zero, read 30 us after the ramp ends
 alterparam ramp=1
 reset
@@ -55,7 +45,18 @@ meas tran ramp_out_fast_v find v(xfrontend.out_fast) at=40u
 meas tran ramp_supply_a find i(vavdd) at=40u
 let ramp_supply_ua = -ramp_supply_a*1e6
 print ramp_supply_ua
-meas tran ramp_vref_drift_v find v(xfrontend.vref) at=30u
+
+* operating point with the supplies held
+alterparam ramp=0
+reset
+op
+let op_in_v = v(in)
+let op_vref_v = v(xfrontend.vref)
+let op_vth_v = v(xfrontend.vth)
+let op_vpre_v = v(xfrontend.vpre)
+let op_out_fast_v = v(xfrontend.out_fast)
+let op_supply_ua = -i(vavdd)*1e6
+print op_in_v op_vref_v op_vth_v op_vpre_v op_out_fast_v op_supply_ua
 quit
 .endc
 

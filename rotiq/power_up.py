@@ -40,34 +40,54 @@ def same(node_difference, supply_difference):
     return abs(node_difference) <= SAME_V and supply_difference <= SAME_SUPPLY
 
 
+def ramped_state(figures):
+    """The state after the ramp alone, for a run whose operating point failed."""
+    names = (*VOLTAGES, "supply_ua")
+    missing = [f"ramp_{name}" for name in names if f"ramp_{name}" not in figures]
+    if missing:
+        raise PowerUpError(f"the run printed no {', '.join(missing)}")
+    return {name: figures[f"ramp_{name}"] for name in names}
+
+
 def run(crossing, cells):
+    """({node: operating point} or None where Newton and its fallback failed, {node: after the ramp})."""
     folder = FOLDER / crossings.label(crossing)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(corners.netlist(cells, corners.DRAWN))
     environment = {**corners.spiceinit(folder), **crossings.variables(crossing, folder)}
-    log = spice.run(crossings.deck(DECK, crossing, folder, cells), folder, "run", environment)
+    try:
+        log = spice.run(crossings.deck(DECK, crossing, folder, cells), folder, "run", environment)
+    except spice.SimulationError:
+        # the ramp runs first, so its figures are in the log of a run whose operating point failed
+        return None, ramped_state(spice.figures((folder / "run.log").read_text()))
     if crossings.FALLBACK in log:
-        raise PowerUpError("the operating point fell back to a transient one")
+        return None, ramped_state(spice.figures(log))
     return states(spice.figures(log))
 
 
 def main():
     cells, _ = crossings.configuration()
     print("* front end in reset at zero sensor current: the operating point against 30 us after a 10 us supply ramp")
-    differing = 0
+    differing, failed = 0, 0
     for crossing in CASES:
         try:
             operating, ramped = run(crossing, cells)
-            node, moved, supply = difference(operating, ramped)
+            if operating is not None:
+                node, moved, supply = difference(operating, ramped)
         except (PowerUpError, crossings.CrossingError, corners.CornerError, spice.SimulationError, OSError) as error:
             sys.exit(f"power-up at {crossings.label(crossing)} failed: {error}")
+        if operating is None:
+            failed += 1
+            values = ", ".join(f"{name} {ramped[name]:.4f}" for name in (*VOLTAGES, "supply_ua"))
+            print(f"{crossings.label(crossing)}: no operating point; after the ramp {values}")
+            continue
         verdict = "same state" if same(moved, supply) else "SECOND STATE"
         differing += verdict != "same state"
         values = ", ".join(f"{name} {operating[name]:.4f} / {ramped[name]:.4f}" for name in (*VOLTAGES, "supply_ua"))
         print(f"{crossings.label(crossing)}: {values}; largest difference {node} {moved * 1e3:+.1f} mV, "
               f"supply {supply * 100:.2f} %: {verdict}")
-    if differing:
-        sys.exit(f"power-up: {differing} crossings reach a second state")
+    if differing or failed:
+        sys.exit(f"power-up: {differing} crossings reach a second state, {failed} have no operating point")
 
 
 if __name__ == "__main__":

@@ -48,3 +48,11 @@ def test_bias_at_zero_current_is_a_second_state():
 def test_dead_operating_point_fails():
     with pytest.raises(PowerUpError):
         power_up.difference({**OPERATING, "supply_ua": 0.0}, OPERATING)
+
+
+def test_ramped_state_alone_needs_every_figure():
+    found = {f"ramp_{name}": value for name, value in OPERATING.items()}
+    assert power_up.ramped_state(found) == OPERATING
+    del found["ramp_in_v"]
+    with pytest.raises(PowerUpError, match="ramp_in_v"):
+        power_up.ramped_state(found)
