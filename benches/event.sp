@@ -64,7 +64,7 @@ covf ovf 0 5f
 * reltol 1e-3 moved the packet of a 1 uA event by 0.01 % against 1e-4 and runs 1.6 times faster
 .option reltol=1e-3
 * at ss with rppd bcs and MIM wcs the operating point fails without a start near the reference
-.nodeset v(xchannel.xfrontend.vref)=2.1
+.nodeset v(xchannel.xfrontend.vref)=2.2 v(in)=2.2 v(xchannel.xfrontend.out_fast)=2.2
 .tran 1n {t_stop}
 
 .control
