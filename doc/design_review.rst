@@ -339,7 +339,8 @@ not in a review of the plan.
        nor the replica latched, so there is no second state. The fallback had stopped after 10 us with the
        gigaohm vref filter still moving. The settle and event decks now start Newton near the reference, and
        where Newton still fails the settle deck and the crossing runs take the operating point from a supply
-       ramp. RESULT_CROSSINGS
+       ramp. Both runs now meet
+       their rows: settle 45.8 ns, and the channel 0.81 % with its operating point converged.
      - ``make power-up`` (operating point against the ramped state), ``make crossings``.
    * - DR-39
      - **The replica tracks the input node with a gain of 0.34 to 0.38**, so the packet moves 18.2 fC for
@@ -355,5 +356,6 @@ not in a review of the plan.
        model's trimmed packet, but its entry was judged by ``trim_reach``.
      - minor
      - A circuit slip, the replica's drop resistor sized at a third of its length and drawn to match, is
-       judged by ``packet_trimmed``. RESULT_FAULT
+       judged by ``packet_trimmed``. On the model bench at tt and
+       ff_hot the slip leaves a level shift of 1.39 and 1.35 V, and code 31 reaches only 469 and 417 fC.
      - Fault entry ``replica_drop_short.patch`` (``spec:packet_trimmed``).

@@ -1,5 +1,6 @@
 """Each block's shortest bench once at the crossings of the specification's ranges that the sign-off corners leave out."""
 
+import argparse
 import math
 import re
 import shlex
@@ -272,7 +273,18 @@ def job(bench, entry, crossing, cells, rows):
     return result
 
 
-def main(names=None):
+def chosen_crossings(labels):
+    """The crossings whose labels are given, or every one when none is."""
+    if not labels:
+        return list(CROSSINGS)
+    known = {label(crossing): crossing for crossing in CROSSINGS}
+    unknown = [name for name in labels if name not in known]
+    if unknown:
+        raise CrossingError(f"no crossing {', '.join(unknown)}; the crossings are {', '.join(known)}")
+    return [known[name] for name in labels]
+
+
+def main(names=None, labels=None):
     cells, entries = configuration()
     rows = limit_rows(corners.LIMITS.read_text())
     chosen = [bench for bench in BENCHES if not names or bench.name in names]
@@ -283,7 +295,11 @@ def main(names=None):
 
     began = time.monotonic()
     # the longest benches go first, so that the workers finish together
-    jobs = [(bench, crossing) for bench in chosen for crossing in CROSSINGS]
+    try:
+        picked = chosen_crossings(labels)
+    except CrossingError as error:
+        sys.exit(f"crossings: {error}")
+    jobs = [(bench, crossing) for bench in chosen for crossing in picked]
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(lambda pair: job(pair[0], entries[pair[0].name], pair[1], cells, rows), jobs))
 
@@ -310,4 +326,8 @@ def main(names=None):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    parser = argparse.ArgumentParser()
+    parser.add_argument("benches", nargs="*")
+    parser.add_argument("--crossing", action="append", help="a crossing's label, such as ff_rtyp_ctyp_85C_3V_1.08V")
+    arguments = parser.parse_args()
+    main(arguments.benches, arguments.crossing)

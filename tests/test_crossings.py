@@ -134,3 +134,11 @@ def test_summary_names_the_worst_the_misses_and_the_failures():
         f"* worst against phase_margin (min 60 deg): 55 at {crossings.label(second)}",
         f"* missed: stability at {crossings.label(second)}, phase_margin_deg = 55 against phase_margin (min 60 deg)",
         f"* failed: stability at {crossings.label(third)}, the operating point fell back"]
+
+
+def test_crossings_are_chosen_by_label():
+    first, third = crossings.CROSSINGS[0], crossings.CROSSINGS[2]
+    assert crossings.chosen_crossings([crossings.label(third), crossings.label(first)]) == [third, first]
+    assert crossings.chosen_crossings(None) == list(crossings.CROSSINGS)
+    with pytest.raises(CrossingError, match="no crossing nokit"):
+        crossings.chosen_crossings(["nokit"])

@@ -16,9 +16,10 @@ the settled start level of ``out`` and the readout filter's time constant. Count
 the sequencer is idle and ``out`` is within 1 mV of its final value. The collected charge is the count times
 500 fC plus C_f,eff times the fall of ``out``.
 
-The figures below are schematic, from ``make overload`` (785 s on 4 workers, about 39 CPU minutes). The trim
-codes were 15 at tt and 7 at ss_cold, and the readout filter measured 437 ns at tt and 526 ns at ss_cold. The
-highest input node is the one at tt. A positive error reads high.
+The figures below are schematic, from ``make overload`` (1590 s on 4 workers), with every block as its
+schematic, so the integrator here carries no wiring at all. The trim codes were 21 at tt and 13 at ss_cold,
+and the readout filter measured 828 ns at tt and 994 ns at ss_cold. The highest input node is the one at tt.
+A positive error reads high.
 
 .. list-table:: Reconstructed charge of a burst at zero current (schematic)
    :header-rows: 1
@@ -30,62 +31,65 @@ highest input node is the one at tt. A positive error reads high.
      - Highest input node at tt (V)
    * - 0.2
      - 1
-     - +1.70
-     - -1.24
-     - 2.09
+     - +2.04
+     - +1.42
+     - 2.10
    * - 0.5
-     - 1
-     - +0.48
-     - -0.71
-     - 2.11
-   * - 1
      - 2
-     - +0.11
-     - -0.82
-     - 2.27
+     - +1.62
+     - +1.10
+     - 2.12
+   * - 1
+     - 3
+     - +0.84
+     - +0.65
+     - 2.28
    * - 1.5
      - 3
-     - -1.96
-     - -2.79
-     - 2.49
+     - -1.85
+     - -1.77
+     - 2.50
    * - 2
      - 4
      - -4.34
-     - -5.16
-     - 2.70
+     - -4.23
+     - 2.71
    * - 3
      - 6
-     - -8.53
-     - -9.35
-     - 3.13
+     - -8.76
+     - -8.68
+     - 3.14
    * - 4
      - 7
-     - -12.65
-     - -13.31
-     - 3.56
+     - -12.97
+     - -13.02
+     - 3.57
 
-The largest burst reconstructed within 1 % is 1 pC at both corners (``burst_1pct_pc``). The 0.2 pC burst
-misses 1 % by 3.4 fC at tt and 2.5 fC at ss_cold. Its one event is removed with ``out_fast`` no lower than
-0.62 V, out of saturation, and the miss is within the trimmed packet's own tolerance of 495 to 505 fC. Bursts
-above 1 pC saturate ``out_fast`` and read low. At tt the input node stays below AVDD (3.3 V) up to 3 pC, so
-the deficit there does not come from the switches conducting at AVDD.
+The largest burst reconstructed within 1 % is 1 pC at both corners (``burst_1pct_pc``). The 0.2 and 0.5 pC
+bursts miss 1 % by 4.1 and 3.1 fC at tt and 2.8 and 1.9 fC at ss_cold. Their one or two events are removed
+with ``out_fast`` out of saturation, and the misses are within the trimmed packet's own tolerance of 495 to
+505 fC. Bursts above 1 pC saturate ``out_fast`` and read low, because the replica's tracking gain of about
+0.35 lets the packet shrink as the input node rises. At tt the input node stays below AVDD (3.3 V) up to
+3 pC, so the deficit there does not come from the switches conducting at AVDD.
 
 With 1 uA held for 5 us at tt and ``en`` low for 3 us of it, from just before the first event, no event
-starts while ``en`` is low and ``out_fast`` saturates. The input node peaks at 3.125 V, below AVDD. All
-9 events of the run come after ``en`` is high again, and the charge read after recovery is 5.5 % low
-(276 fC less than the 5 pC collected).
+starts while ``en`` is low and ``out_fast`` saturates. The input node peaks at 3.138 V, below AVDD. All
+9 events of the run come after ``en`` is high again, and the charge read after recovery is 6.1 % low
+(307 fC less than the 5 pC collected).
 
 Crossings
 ---------
 
 ``make crossings`` (outside CI) runs each block's shortest bench once at each crossing of the specification's
 ranges that the sign-off corners leave out: ff and hot at AVDD 3.0 V, ss and cold at AVDD 3.6 V with DVDD
-1.08 V, and the rppd corner opposed to the MOS and MIM corners. These are schematic runs of
-every block, with the kit's corner files for each crossing, at most four at once. A crossing is given as MOS,
-rppd and MIM corner, temperature, AVDD and DVDD. The driver prints one line for each bench and crossing, with
-the verdict of each figure that has a row in the locked limits, and fails when a run fails, prints no figure,
-or needs the transient fallback for an operating point that its figures rely on. Its runs are in
-``build/crossings``, and the whole set took 47 CPU minutes (12 minutes on four workers).
+1.08 V, and the rppd corner opposed to the MOS and MIM corners. The drawn blocks are their extracted netlists
+and the others schematics, with the kit's corner files for each crossing, at most four at once. A crossing is
+given as MOS, rppd and MIM corner, temperature, AVDD and DVDD. The driver prints one line for each bench and
+crossing, with the verdict of each figure that has a row in the locked limits, and fails when a run fails or
+prints no figure. Where Newton finds no operating point, ngspice's fallback is set to ramp the supplies from
+zero over 10 us and hold them to 60 us, as the chip starts, and the line and the summary name such runs. Its
+runs are in ``build/crossings``. The tables below were made before the integrator was drawn, except where
+they say otherwise, and the whole set then took 47 CPU minutes (12 minutes on four workers).
 
 .. list-table:: Sequence bench at the crossings (schematic)
    :header-rows: 1
@@ -236,11 +240,48 @@ the way the sign-off runs simulate it (98 CPU minutes on 4 workers for the three
      - 10
      - 0.05
 
-Every crossing meets the channel row. At ss with rppd bcs and MIM wcs the operating point of the calibration,
-trim and channel runs fell back to a transient one, so that figure (0.98 %) is not a clean measurement, and
-the trim search settled one code above the best one (504.6 fC). An earlier run with the whole core as
-schematics missed the row at ff with rppd wcs and MIM bcs (5.8 %, code 31 reaching 470.6 fC), because the
-schematic lacks the 30 fF of plate wiring that the drawn array adds and that the trim is sized for.
+Every crossing meets the channel row. The run at ss with rppd bcs and MIM wcs had needed ngspice's transient
+fallback for its operating point. With the drawn integrator and Newton started at 2.2 V on the reference,
+the input node and ``out_fast`` (``benches/event.sp``), its operating point converges, and the run reads
+0.81 % at code 3 with a trimmed packet of 496.0 fC and 9 events (``python3 -m rotiq.crossings channel --crossing ss_rbcs_cwcs_27C_3.3V_1.2V``, drawn blocks extracted). An
+earlier run with the whole core as schematics missed the row at ff with rppd wcs and MIM bcs (5.8 %, code 31
+reaching 470.6 fC), because the schematic lacks the 30 fF of plate wiring that the drawn array adds and that
+the trim is sized for.
+
+Power-up at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A failed operating point can hide a second state, such as a bias at zero current or a latched integrator or
+replica. ``make power-up`` brings the front end up from a supply ramp from zero (10 us, read 30 us later),
+with the sequencer's reset outputs, and compares that state with the operating point of the same circuit, at
+the two crossings whose runs had needed the fallback (drawn blocks extracted).
+
+.. list-table:: Operating point against the state after the ramp (make power-up)
+   :header-rows: 1
+
+   * - Crossing
+     - in (V)
+     - vth (V)
+     - vpre (V)
+     - Supply (uA)
+   * - ff, typ, typ, 85 C, 3.0 V, 1.08 V
+     - 1.9754 / 1.9795
+     - 1.0058 / 1.0091
+     - 0.2763 / 0.2777
+     - 328.97 / 328.98
+   * - ss, bcs, wcs, 27 C, 3.3 V, 1.2 V
+     - 2.2509 / 2.2546
+     - 1.1186 / 1.1217
+     - 0.2670 / 0.2682
+     - 355.76 / 355.72
+
+Both reach the state of their operating point with the bias running and neither the integrator nor the
+replica latched. The ramped state lies 3.7 to 4.0 mV high, because the reference's power-up bypass is still
+closed 30 us after the ramp. There is no second state. The earlier fallback had held the supplies for only
+10 us, with the gigaohm vref filter still moving, which is what the 927 ns settling figure at ff, 85 C and
+AVDD 3.0 V measured. With the supply-ramp start the settle bench reads 45.8 ns there (``python3 -m
+rotiq.crossings settle --crossing ff_rtyp_ctyp_85C_3V_1.08V``, drawn blocks extracted), and the settle deck now takes its
+transient operating point the same way wherever Newton fails.
 
 Design failures
 ---------------
