@@ -158,20 +158,22 @@ Note that the Icarus outputs stay unknown until the first input edge, and the da
 Phases
 ------
 
-``ip/phases.sp`` contains ``phases`` and its helper subcircuits ``phases_shift``, ``phases_nor``, ``phases_inv`` and ``phases_soft``.
+``ip/phases.sp`` contains ``phases`` and its helper subcircuits ``phases_shift``, ``phases_nor``, ``phases_inv``, ``phases_drive`` and ``phases_soft``.
 
-Each input enters ``phases_shift`` through three lv inverters on dvdd. Two of them drive the hv pull-downs, in_d in phase with the input and in_b inverted. Both rise fast through a 1u/0.13u pmos and fall slowly through a 0.15u/2u nmos, so at every input edge the pull-down that takes over is on before the other lets go. A 10 fF MIM capacitor on each holds it near dvss while the input moves. Each pull-down is a 4u/0.45u hv nmos under a 4u/0.45u cascode whose gate is on avdd. The two pull-downs set a latch of cross-coupled inverters with 0.3u/0.5u pmos, weak enough that 1.08 V of gate drive wins against them at ss, -20 C and avdd 3.6 V, and 0.5u/0.45u nmos keepers. Each latch node carries 20 fF of MIM. The latch node ``high`` follows the input.
+Every hv stage of the block runs between avss and an inner supply ``rail``, which a diode-connected 20u/0.4u pmos takes from avdd and 340 fF of MIM holds. The drives of the two pmos switch gates (dump_hb and rst_hb) fall only to an inner ground ``floor``. A 0.3u/20u pmos from rail passes about 1 uA into 150 kohm of rppd to avss, which sets floor near 0.15 V when idle. A diode-connected 2u/0.45u nmos and 150 fF of MIM take the charge of a falling drive. The same current keeps rail a pmos threshold below avdd when the block is idle. An edge still kicks a held node some 10 mV past the level that holds it, but no device of the block then has one terminal at avss and another at avdd, and the pmos switches, whose bodies are on avdd, never see a gate below avss.
 
-Every hv gate that switches is reached through ``phases_soft`` (40 kohm of rppd and 20 fF of MIM), except the feedback inputs of the NOR gates. For rst and the trim bits the softened latch node drives an inverter to X_hb and, through a second softener, an inverter to X_h. The inverters have 1u/0.45u nmos and 2u/0.4u pmos.
+Each input enters ``phases_shift`` through three lv inverters on dvdd. Two of them drive the hv pull-downs, in_d in phase with the input and in_b inverted. Both rise fast through a 1u/0.13u pmos and fall slowly through a 0.15u/2u nmos, so at every input edge the pull-down that takes over is on before the other lets go. A 10 fF MIM capacitor on each holds it near dvss while the input moves. Each pull-down is a 4u/0.45u hv nmos under a 4u/0.45u cascode whose gate is on rail. The two pull-downs set a latch of cross-coupled inverters with 0.3u/0.5u pmos, weak enough that 1.08 V of gate drive wins against them at ss, -20 C and avdd 3.6 V, and 0.5u/0.45u nmos keepers. Each latch node carries 20 fF of MIM. The latch node ``high`` follows the input.
 
-For pre and dump an inverter after the latch gives the complement of the input, which enters a NOR through a softener. The pre NOR takes the final dump_h and the dump NOR takes the final pre_h, so a phase can rise only after the other has fallen below the NOR threshold at the switch gate itself. The NOR output passes a softener and an inverter to X_hb, and another softener and inverter to X_h. The NOR's pmos stack node is recharged from avdd by ``xp_restore`` while the feedback input is high. Its gate is the feedback inverted after a softener (pre_late, dump_late), so the restore lets go only after ``xp_feedback`` has turned on.
+Every hv gate that switches is reached through ``phases_soft`` (40 kohm of rppd and 20 fF of MIM), except the feedback inputs of the NOR gates. For the trim bits the softened latch node drives an inverter to X_hb and, through a second softener, an inverter to X_h. The inverters have 1u/0.45u nmos and 2u/0.4u pmos. For rst the softened latch node drives both an inverter to rst_b, which leads through a softener and an inverter to rst_h, and ``phases_drive`` to rst_hb. ``phases_drive`` is the same inverter with its nmos source on floor.
 
-No static state has a conducting path from avdd to avss.
+For pre and dump an inverter after the latch gives the complement of the input, which enters a NOR through a softener. The pre NOR takes the final dump_h and the dump NOR takes the final pre_h, so a phase can rise only after the other has fallen below the NOR threshold at the switch gate itself. The NOR output passes a softener and an inverter to X_hb, and another softener and inverter to X_h. For dump the softened NOR output drives the inverter to dump_b, which leads to dump_h, and ``phases_drive`` to dump_hb, so dump_hb opens the dump switch before dump_h lets the pre NOR go. The NOR's pmos stack node is recharged from rail by ``xp_restore`` while the feedback input is high. Its gate is the feedback inverted after a softener (pre_late, dump_late), so the restore lets go only after ``xp_feedback`` has turned on.
+
+Apart from the 1 uA through rail and floor, no static state has a conducting path from avdd to avss.
 
 Results
 -------
 
-``benches/phases_stress.sp`` runs the block alone at avdd 3.6 V and the corner's own dvdd. Each input comes from a source through 1 kohm and an sg13g2_buf_1, as from the sequencer. Every output drives the devices that it drives in the removal array and the integrator, at their sizes there, with the MIM units and the plate, vpre held at 0.3 V, the input node at 2.1 V and 5 fF of wire on each output. The run goes through one event in order, dump requested before precharge opens, precharge requested back before dump opens, both switching at the same instant, rst both ways and every trim bit both ways. ``python3 -m rotiq.phases_stress`` prints the largest voltage between any two terminals of an sg13_hv device of the block or of a gate load (``stress_v``), and the lowest and highest voltage of any node of the block. The delays and the overlap were read by hand from the waveforms of the same runs. The overlap is the time during which pre_h is above avdd/2 while dump_hb is below it.
+``benches/phases_stress.sp`` runs the block alone at avdd 3.6 V and the corner's own dvdd. Each input comes from a source through 1 kohm and an sg13g2_buf_1, as from the sequencer. Every output drives the devices that it drives in the removal array and the integrator, at their sizes there, with the MIM units and the plate, vpre held at 0.3 V, the input node at 2.1 V and 5 fF of wire on each output. The run goes through one event in order, dump requested before precharge opens, precharge requested back before dump opens, both switching at the same instant, rst both ways and every trim bit both ways. ``python3 -m rotiq.phases_stress`` prints the largest voltage between any two terminals of an sg13_hv device of the block or of a gate load (``stress_v``), and the lowest and highest voltage of any node of the block. The delays and the overlap were taken from the waveforms of the same runs, each delay from the input crossing dvdd/2 to the output crossing avdd/2. The overlap is the time during which pre_h is above avdd/2 while dump_hb is below it.
 
 .. list-table:: Phases stress bench, signoff sim, schematic, avdd 3.6 V
    :header-rows: 1
@@ -179,50 +181,45 @@ Results
    * - Corner
      - stress_v (V)
      - Lowest node (V)
-     - Highest node (V)
      - pre to pre_h fall (ns)
      - dump to dump_hb fall (ns)
      - dump to dump_hb rise (ns)
      - pre to pre_h rise (ns)
      - Overlap (ns)
    * - tt, dvdd 1.2 V
-     - 3.6107
+     - 3.4445
      - -0.083
-     - 3.610
-     - 4.99
-     - 6.45
-     - 3.92
-     - 7.64
+     - 5.13
+     - 7.71
+     - 4.03
+     - 8.56
      - 0
    * - ss_cold, dvdd 1.08 V
-     - 3.6114
-     - -0.088
-     - 3.611
-     - 7.08
-     - 8.07
-     - 5.86
-     - 9.44
+     - 3.4309
+     - -0.087
+     - 6.62
+     - 8.96
+     - 5.39
+     - 10.02
      - 0
    * - ss_hot, dvdd 1.08 V
-     - 3.6121
+     - 3.4671
      - -0.078
-     - 3.611
-     - 7.56
-     - 9.43
-     - 6.24
-     - 10.84
+     - 7.21
+     - 10.68
+     - 5.84
+     - 11.71
      - 0
    * - ff_hot, dvdd 1.32 V
-     - 3.6138
+     - 3.4626
      - -0.085
-     - 3.609
-     - 4.15
-     - 6.13
-     - 3.19
-     - 7.17
+     - 4.34
+     - 7.36
+     - 3.38
+     - 7.99
      - 0
 
-Every node stays within 0.09 V of the rails. The row ``phases_stress`` (at most 3.6 V) is missed by 11 to 14 mV at every corner. What is left is the overshoot of nodes that a CMOS stage drives to a rail. When the stage's input starts to move, its gate-drain capacitance pushes the output past the rail before the opposite device takes over, and the held device brings it back through its on-resistance. The largest cases are the NOR feedback inputs (dump_h and pre_h pushed about 11 mV below avss by the other NOR's output edge) and the latch nodes at ff_hot. Every stage that swings rail to rail at avdd 3.6 V shows some of this, so the row can only be met by swings that stop short of the rails or by stacked devices. Neither has been tried.
+The row ``phases_stress`` (at most 3.6 V) is met at every corner. The largest figure is the gate to body voltage of the reset switch in the integrator, whose body is on avdd, while rst_hb sits on floor. Inside the block the largest figure is 2.93 to 3.19 V, about rail minus avss, on a latch device of the rst shifter. The lowest node is in_b or in_d of a shifter, which are on dvdd and drive only the gates of the hv pull-downs, and the highest node is avdd itself. In the same runs rail sits at 2.93 to 3.19 V when idle and falls to 2.56 to 2.67 V at the edges, and floor sits at 0.16 to 0.20 V when idle and rises to 0.48 to 0.66 V after a drive falls.
 
 The synthesised netlist was simulated as transistors by hand at tt (1.2 V, 27 C) for 2.1 us, with a trip every 400 ns. It drew 20.8 uW on average and 14.3 uW while idle, and gave a dump of 160 ns with 20 ns from pre falling to dump rising. The testbench also passes 25 of 25 checks on ``build/synth/sequencer.v`` with the kit's Verilog models, whose specify blocks Icarus cannot read and were removed for that run.
 
@@ -231,7 +228,7 @@ Sequence bench
 
 ``benches/sequence.sp`` runs ``sequencer_cosim`` and ``phases`` for 2.1 us from a 50 MHz clock with 0.5 ns edges through 50 ohm. rst_n rises at 100 ns. Five trips of 80 ns come through 1 kohm. The second falls inside an event and the fourth while en is low, so three events are expected. Trim is code 16. The switch drives are loaded with 20 to 40 fF and the count pins with 5 fF.
 
-.. list-table:: Sequence bench, signoff sim
+.. list-table:: Sequence bench, signoff sim, schematic
    :header-rows: 1
 
    * - Corner
@@ -240,24 +237,24 @@ Sequence bench
      - gap2_ns
      - events
    * - tt
-     - 157.10
-     - 22.90
-     - 22.89
+     - 155.87
+     - 23.86
+     - 24.33
      - 3
    * - ss_cold
-     - 157.05
-     - 22.95
-     - 22.95
+     - 154.62
+     - 24.89
+     - 25.69
      - 3
    * - ss_cold, avdd 3.6 V
-     - 157.60
-     - 22.39
-     - 22.39
+     - 156.39
+     - 23.33
+     - 23.81
      - 3
    * - ff_hot
-     - 156.95
-     - 23.05
-     - 23.05
+     - 156.20
+     - 23.65
+     - 23.91
      - 3
 
 Logic bench and reset test
@@ -322,7 +319,7 @@ Design notes
 
 **Duplicate helper cells.** signoff drops the bench's copy of ``phases`` but not of its helper subcircuits, so ngspice warns that they are defined twice and keeps the first copy. Both copies come from the same file.
 
-**Shifter overshoot at avdd 3.6 V.** In the first cut the 4u pull-downs drove the latch nodes of the shifters directly from the dvdd inputs. When an input fell, the pull-down released its node while nothing else held it, and its gate-drain and channel charge took the node to -0.53 V. When an input rose, the same capacitance lifted the other node, held only by the weak pmos, to 3.79 V. The pmos gates then saw up to 4.13 V (phases_stress deck, ff_hot). The pull-downs are now cascoded, the latch has nmos keepers, the pull-down gates overlap so that a released node is already being pulled up, and every switching hv gate is driven through a softener. Each step exposed the next coupling path, as the table shows (phases_stress deck at ff_hot, schematic, run in ngspice with the corner's kit files).
+**Shifter overshoot at avdd 3.6 V.** In the first cut the 4u pull-downs drove the latch nodes of the shifters directly from the dvdd inputs. When an input fell, the pull-down released its node while nothing else held it, and its gate-drain and channel charge took the node to -0.53 V. When an input rose, the same capacitance lifted the other node, held only by the weak pmos, to 3.79 V. The pmos gates then saw up to 4.13 V (phases_stress deck, ff_hot). The pull-downs are now cascoded, the latch has nmos keepers, the pull-down gates overlap so that a released node is already being pulled up, and every switching hv gate is driven through a softener. Each step exposed the next coupling path, as the table shows (phases_stress deck at ff_hot, schematic, run in ngspice with the corner's kit files, and signoff sim from the inner rails on). Every stage that swings from avss to avdd overshoots by some 10 mV at its own edges, so the last designs move the levels inward instead. The hv stages now run from rail, and the drives of the pmos switch gates fall only to floor. A floor held by its diode alone idles at 14 mV at ss_cold, which an edge takes to 0.7 mV. A 1 uA bleed lifted it to 0.69 V, where the dump switch is weak enough that settling took 137.8 ns at ss_cold against 62.7 ns (settle bench, signoff sim). The bleed now runs through 150 kohm, which holds floor near 0.15 V.
 
 .. list-table:: Phases designs at avdd 3.6 V
    :header-rows: 1
@@ -344,6 +341,15 @@ Design notes
      - a softened NOR feedback input kicked to -0.25 V by the NOR's own output edge
    * - NOR feedback from X_h, 20 fF on the latch nodes, smaller latch pmos and NOR, 10 fF on in_b and in_d
      - 3.614
-     - present design
+     - NOR feedback inputs and latch nodes kicked 11 to 14 mV past avss and avdd
+   * - hv stages on rail from a pmos diode, pmos switch gates down to floor from an nmos diode
+     - 3.534 (3.599 at ss_cold)
+     - floor idles near avss at ss_cold, so rst_hb reaches 0.7 mV and the reset switch sees 3.599 V from gate to body
+   * - 1 uA from rail into the floor diode
+     - 3.315
+     - met, but floor at 0.69 V and settling at 137.8 ns (ss_cold)
+   * - the 1 uA into 150 kohm, the floor diode only takes the charge of a falling drive
+     - 3.463
+     - present design, the reset switch's gate to body with rst_hb on floor
 
-**Settle operating point at ss_hot.** With the present phases block the operating point of the settle bench at ss_hot no longer converges (gmin and source stepping fail), ngspice falls back to a transient operating point, and the settle row reads 921 ns against 200 ns (signoff sim, ss_hot). The block's inputs are the same in the sizing operating point, which converges, and in the transient one, which does not, so the failing solve is the front end with the reset closed and the sizing path removed. Changes that do not alter any DC level of the block flip the outcome (a 0.15u/2u in place of a 0.15u/1u lv pull-down, or adding the latch keepers to a version that converged). The same fallback is on the pending list for the crossing at ff, 85 C and AVDD 3.0 V. It is not mended.
+**Settle operating point at ss_hot.** With the first mended block the operating point of the settle bench at ss_hot did not converge, ngspice fell back to a transient operating point, and the settle row read 921 ns (signoff sim, ss_hot). Changes that did not alter any DC level of the block flipped the outcome. The settle deck's fallback now ramps the supplies. With the present block the operating point converges at ss_cold and ss_hot, and the row reads 63.1 and 49.1 ns, against 60.8 and 57.5 ns for the block before the inner rails in the same deck (signoff sim, schematic phases). The same fallback is on the pending list for the crossing at ff, 85 C and AVDD 3.0 V.
