@@ -426,11 +426,12 @@ About 4 pA of it is the simulator's 1 Tohm shunts on the nodes that the holding 
 switch's own leakage at 85 C lies below what the bench resolves. The whole figure is 0.1 % of the lowest sensor
 current of 10 nA and does not change the packet.
 
-Switch gates see the full ``avdd``, up to 3.6 V, above the 3.3 V rating of the process, and every switch uses
-at least the rated channel length of its device type. ``make stress`` runs the channel with the core
-extracted through reset and one event at 1 uA and records every 3.3 V device's largest terminal voltages.
+The phases block drives the switch gates between its inner levels, floor near 0.15 V and rail a pmos threshold
+below avdd, and every switch uses at least the rated channel length of its device type. ``make stress`` runs the
+channel with the core extracted through reset and one event at 1 uA and records every 3.3 V device's largest
+terminal voltages.
 
-.. list-table:: Stress at AVDD 3.6 V, 248 devices, make stress
+.. list-table:: Stress at AVDD 3.6 V, 311 devices, make stress
    :header-rows: 1
 
    * - Condition
@@ -438,24 +439,24 @@ extracted through reset and one event at 1 uA and records every 3.3 V device's l
      - Gates over AVDD
      - Largest gate to source (V)
      - Largest gate to drain (V)
+     - Largest gate to body (V)
    * - ff, rppd and MIM bcs, 85 C, DVDD 1.32 V
-     - 115
-     - 26
-     - 3.614
-     - 3.622
+     - 2
+     - 0
+     - 3.188
+     - 3.189
+     - 3.445
    * - tt, 27 C, DVDD 1.32 V
-     - 115
-     - 27
-     - 3.611
-     - 3.620
+     - 2
+     - 0
+     - 3.046
+     - 3.047
+     - 3.428
 
-Every device whose gate swings rail to rail exceeds 3.3 V at AVDD 3.6 V. A gate counts as over AVDD when it sees
-more than AVDD plus 10 mV. Of these, 12 are in the phases block, whose devices see at most 3.614 V, and the
-rest are in the removal array. The largest figure is 3.62 V from gate to drain
-at a trim switch that is on, whose bottom plate is pulled about 20 mV below avss when the plate falls.
-The phases block alone, loaded by its switch gates and with every input toggled (phases_stress bench,
-schematic, every corner at AVDD 3.6 V), reads 3.611 to 3.614 V against the row's 3.6 V and keeps every node
-within 0.09 V of the rails.
+A gate counts as over AVDD when it sees more than AVDD plus 10 mV. The two gates over 3.3 V are the reset and
+dump switches, whose bodies are on avdd while their gates sit on floor. The phases block alone, loaded by its
+switch gates and with every input toggled (phases_stress bench, schematic, every corner at AVDD 3.6 V), reads
+3.431 to 3.467 V against the row's 3.6 V, and the same gate to body is its largest figure.
 
 Layout
 ------
