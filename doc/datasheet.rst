@@ -445,18 +445,18 @@ terminal voltages.
      - 0
      - 3.188
      - 3.189
-     - 3.445
+     - 3.441
    * - tt, 27 C, DVDD 1.32 V
      - 2
      - 0
      - 3.046
      - 3.047
-     - 3.428
+     - 3.423
 
 A gate counts as over AVDD when it sees more than AVDD plus 10 mV. The two gates over 3.3 V are the reset and
 dump switches, whose bodies are on avdd while their gates sit on floor. The phases block alone, loaded by its
 switch gates and with every input toggled (phases_stress bench, schematic, every corner at AVDD 3.6 V), reads
-3.431 to 3.467 V against the row's 3.6 V, and the same gate to body is its largest figure.
+3.407 to 3.444 V against the row's 3.6 V, and the same gate to body is its largest figure.
 
 Layout
 ------

@@ -10,7 +10,7 @@ xc_rail rail avss cap_cmim w=15u l=15u $ 340 fF
 xbleed floor avss rail rail sg13_hv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 1 uA, keeps both levels off the rails when idle
 xr_floor floor avss avss rppd w=0.5u l=290u $ 150 kohm
 xfloor floor floor avss avss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ takes the charge of a falling drive
-xc_floor floor avss cap_cmim w=10u l=10u
+xc_floor floor avss cap_cmim w=20u l=20u $ 600 fF
 
 * break-before-make pair
 * each phase listens to the other's final drive, which is not softened, so break-before-make holds at the switch gates

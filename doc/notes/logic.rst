@@ -160,7 +160,7 @@ Phases
 
 ``ip/phases.sp`` contains ``phases`` and its helper subcircuits ``phases_shift``, ``phases_nor``, ``phases_inv``, ``phases_drive`` and ``phases_soft``.
 
-Every hv stage of the block runs between avss and an inner supply ``rail``, which a diode-connected 20u/0.4u pmos takes from avdd and 340 fF of MIM holds. The drives of the two pmos switch gates (dump_hb and rst_hb) fall only to an inner ground ``floor``. A 0.3u/20u pmos from rail passes about 1 uA into 150 kohm of rppd to avss, which sets floor near 0.15 V when idle. A diode-connected 2u/0.45u nmos and 150 fF of MIM take the charge of a falling drive. The same current keeps rail a pmos threshold below avdd when the block is idle. An edge still kicks a held node some 10 mV past the level that holds it, but no device of the block then has one terminal at avss and another at avdd, and the pmos switches, whose bodies are on avdd, never see a gate below avss.
+Every hv stage of the block runs between avss and an inner supply ``rail``, which a diode-connected 20u/0.4u pmos takes from avdd and 340 fF of MIM holds. The drives of the two pmos switch gates (dump_hb and rst_hb) fall only to an inner ground ``floor``. A 0.3u/20u pmos from rail passes about 1 uA into 150 kohm of rppd to avss, which sets floor near 0.15 V when idle. A diode-connected 2u/0.45u nmos and 600 fF of MIM take the charge of a falling drive. The same current keeps rail a pmos threshold below avdd when the block is idle. An edge still kicks a held node some 10 mV past the level that holds it, but no device of the block then has one terminal at avss and another at avdd, and the pmos switches, whose bodies are on avdd, never see a gate below avss.
 
 Each input enters ``phases_shift`` through three lv inverters on dvdd. Two of them drive the hv pull-downs, in_d in phase with the input and in_b inverted. Both rise fast through a 1u/0.13u pmos and fall slowly through a 0.15u/2u nmos, so at every input edge the pull-down that takes over is on before the other lets go. A 10 fF MIM capacitor on each holds it near dvss while the input moves. Each pull-down is a 4u/0.45u hv nmos under a 4u/0.45u cascode whose gate is on rail. The two pull-downs set a latch of cross-coupled inverters with 0.3u/0.5u pmos, weak enough that 1.08 V of gate drive wins against them at ss, -20 C and avdd 3.6 V, and 0.5u/0.45u nmos keepers. Each latch node carries 20 fF of MIM. The latch node ``high`` follows the input.
 
@@ -187,39 +187,39 @@ Results
      - pre to pre_h rise (ns)
      - Overlap (ns)
    * - tt, dvdd 1.2 V
-     - 3.4445
+     - 3.4222
      - -0.083
-     - 5.13
-     - 7.71
-     - 4.03
-     - 8.56
+     - 5.12
+     - 7.54
+     - 4.05
+     - 8.55
      - 0
    * - ss_cold, dvdd 1.08 V
-     - 3.4309
-     - -0.087
+     - 3.4065
+     - -0.085
      - 6.62
-     - 8.96
-     - 5.39
+     - 8.83
+     - 5.41
      - 10.02
      - 0
    * - ss_hot, dvdd 1.08 V
-     - 3.4671
+     - 3.4438
      - -0.078
      - 7.21
-     - 10.68
-     - 5.84
+     - 10.49
+     - 5.88
      - 11.71
      - 0
    * - ff_hot, dvdd 1.32 V
-     - 3.4626
+     - 3.4412
      - -0.085
      - 4.34
-     - 7.36
-     - 3.38
+     - 7.14
+     - 3.39
      - 7.99
      - 0
 
-The row ``phases_stress`` (at most 3.6 V) is met at every corner. The largest figure is the gate to body voltage of the reset switch in the integrator, whose body is on avdd, while rst_hb sits on floor. Inside the block the largest figure is 2.93 to 3.19 V, about rail minus avss, on a latch device of the rst shifter. The lowest node is in_b or in_d of a shifter, which are on dvdd and drive only the gates of the hv pull-downs, and the highest node is avdd itself. In the same runs rail sits at 2.93 to 3.19 V when idle and falls to 2.56 to 2.67 V at the edges, and floor sits at 0.16 to 0.20 V when idle and rises to 0.48 to 0.66 V after a drive falls.
+The row ``phases_stress`` (at most 3.6 V) is met at every corner. The largest figure is the gate to body voltage of the reset switch in the integrator, whose body is on avdd, while rst_hb sits on floor. Inside the block the largest figure is 2.93 to 3.19 V, about rail minus avss, on a latch device of the rst shifter. The lowest node is in_b or in_d of a shifter, which are on dvdd and drive only the gates of the hv pull-downs, and the highest node is avdd itself. In the same runs rail sits at 2.93 to 3.19 V when idle and falls to 2.56 to 2.67 V at the edges, and floor sits at 0.16 to 0.20 V when idle and rises to 0.33 to 0.42 V after a drive falls.
 
 The synthesised netlist was simulated as transistors by hand at tt (1.2 V, 27 C) for 2.1 us, with a trip every 400 ns. It drew 20.8 uW on average and 14.3 uW while idle, and gave a dump of 160 ns with 20 ns from pre falling to dump rising. The testbench also passes 25 of 25 checks on ``build/synth/sequencer.v`` with the kit's Verilog models, whose specify blocks Icarus cannot read and were removed for that run.
 
@@ -237,23 +237,23 @@ Sequence bench
      - gap2_ns
      - events
    * - tt
-     - 155.87
-     - 23.86
-     - 24.33
+     - 155.86
+     - 23.87
+     - 24.32
      - 3
    * - ss_cold
      - 154.62
      - 24.89
-     - 25.69
+     - 25.70
      - 3
    * - ss_cold, avdd 3.6 V
-     - 156.39
+     - 156.38
      - 23.33
      - 23.81
      - 3
    * - ff_hot
-     - 156.20
-     - 23.65
+     - 156.18
+     - 23.67
      - 23.91
      - 3
 
@@ -350,6 +350,11 @@ Design notes
      - met, but floor at 0.69 V and settling at 137.8 ns (ss_cold)
    * - the 1 uA into 150 kohm, the floor diode only takes the charge of a falling drive
      - 3.463
+     - met, but the power bench stopped on its timestep (see below)
+   * - 600 fF on floor in place of 150 fF
+     - 3.441
      - present design, the reset switch's gate to body with rst_hb on floor
 
-**Settle operating point at ss_hot.** With the first mended block the operating point of the settle bench at ss_hot did not converge, ngspice fell back to a transient operating point, and the settle row read 921 ns (signoff sim, ss_hot). Changes that did not alter any DC level of the block flipped the outcome. The settle deck's fallback now ramps the supplies. With the present block the operating point converges at ss_cold and ss_hot, and the row reads 63.1 and 49.1 ns, against 60.8 and 57.5 ns for the block before the inner rails in the same deck (signoff sim, schematic phases). The same fallback is on the pending list for the crossing at ff, 85 C and AVDD 3.0 V.
+**Power bench timestep with the inner rails.** With 150 fF on floor the power bench at tt stopped at 1.64 us on a timestep too small at ``clk`` (signoff sim), while the block before the inner rails completed at 1.0536 mW. With 600 fF on floor, or with the floor diode left out, it completes at 1.0475 and 1.0474 mW. The larger capacitor is kept, since it also holds floor lower while a drive falls.
+
+**Settle operating point at ss_hot.** With the first mended block the operating point of the settle bench at ss_hot did not converge, ngspice fell back to a transient operating point, and the settle row read 921 ns (signoff sim, ss_hot). Changes that did not alter any DC level of the block flipped the outcome. The settle deck's fallback now ramps the supplies. With the present block the operating point converges at ss_cold and ss_hot, and the row reads 63.0 and 57.8 ns, against 60.8 and 57.5 ns for the block before the inner rails in the same deck (signoff sim, schematic phases). The same fallback is on the pending list for the crossing at ff, 85 C and AVDD 3.0 V.
