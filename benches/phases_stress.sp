@@ -121,10 +121,10 @@ cwire_trim_h0 trim_h0 0 5f
 .save v(out_fast) v(plate) v(pre) v(pre_h) v(pre_hb) v(rst)
 .save v(rst_h) v(rst_hb) v(trim0) v(trim1) v(trim2) v(trim3)
 .save v(trim4) v(trim_h0) v(trim_h1) v(trim_h2) v(trim_h3) v(trim_h4)
-.save v(vpre) v(xphases.dump_gate) v(xphases.dump_gate_soft) v(xphases.dump_hb_soft) v(xphases.dump_high) v(xphases.dump_high_soft)
+.save v(vpre) v(xphases.dump_gate) v(xphases.dump_gate_soft) v(xphases.dump_b) v(xphases.dump_b_soft) v(xphases.dump_high) v(xphases.dump_high_soft)
 .save v(xphases.dump_late) v(xphases.dump_low) v(xphases.dump_low_soft) v(xphases.dump_soft) v(xphases.pre_gate) v(xphases.pre_gate_soft)
 .save v(xphases.pre_hb_soft) v(xphases.pre_high) v(xphases.pre_high_soft) v(xphases.pre_late) v(xphases.pre_low) v(xphases.pre_low_soft)
-.save v(xphases.pre_soft) v(xphases.rst_hb_soft) v(xphases.rst_high) v(xphases.rst_high_soft) v(xphases.trim_hb0) v(xphases.trim_hb1)
+.save v(xphases.pre_soft) v(xphases.rst_b) v(xphases.rst_b_soft) v(xphases.rst_high) v(xphases.rst_high_soft) v(xphases.trim_hb0) v(xphases.trim_hb1)
 .save v(xphases.trim_hb2) v(xphases.trim_hb3) v(xphases.trim_hb4) v(xphases.trim_hb_soft0) v(xphases.trim_hb_soft1) v(xphases.trim_hb_soft2)
 .save v(xphases.trim_hb_soft3) v(xphases.trim_hb_soft4) v(xphases.trim_high0) v(xphases.trim_high1) v(xphases.trim_high2) v(xphases.trim_high3)
 .save v(xphases.trim_high4) v(xphases.trim_high_soft0) v(xphases.trim_high_soft1) v(xphases.trim_high_soft2) v(xphases.trim_high_soft3) v(xphases.trim_high_soft4)
@@ -142,6 +142,7 @@ cwire_trim_h0 trim_h0 0 5f
 .save v(xunit4_1.bottom) v(xunit4_2.bottom) v(xunit4_3.bottom) v(xunit4_4.bottom) v(xunit4_5.bottom) v(xunit4_6.bottom)
 .save v(xunit4_7.bottom) v(xunit4_8.bottom) v(xunit4_9.bottom) v(xunit4_10.bottom) v(xunit4_11.bottom) v(xunit4_12.bottom)
 .save v(xunit4_13.bottom) v(xunit4_14.bottom) v(xunit4_15.bottom)
+.save v(xphases.rail) v(xphases.floor)
 .tran 0.1n 480n
 
 .control

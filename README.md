@@ -30,10 +30,11 @@ rail.
 
 ## Results
 
-Both configurations end **SIGNOFF PASS**. Every analog block is transistors with junction areas, and the
-sequencer acts through `d_cosim` in the transient benches. The removal array and the replica are drawn
-(`layout/core.py`, DRC clean, LVS matched), and every bench that uses them simulates their extracted netlists.
-The other blocks are schematics with estimated wire loads. The model rows come from the real-number model,
+VERDICT_LINE Every analog block is transistors with junction areas, and the
+sequencer acts through `d_cosim` in the transient benches. The removal array and the replica (`layout/core.py`)
+and the integrator (`layout/integrator.py`) are drawn, DRC clean and LVS matched, and every bench that uses
+them simulates their extracted netlists. The bias, phases and comparator blocks are schematics with estimated
+wire loads. The model rows come from the real-number model,
 fitted at each corner to block runs of that corner, and the flow rows from the routed sequencer.
 
 The table gives each row's worst figure over the corners. The figures are from `bash .ci/run` on a clean
@@ -73,21 +74,22 @@ pending list only.
 
 Rows whose bench runs its own crossings or has no analog corner (trim_reach, logic, flow) are judged once,
 at tt. The planted faults are all caught: a start-up kick removed from the bias (startup), the main removal
-capacitors drawn at the trim unit's width (trim_reach; the same slip takes the model's trimmed packet to 362 to
-454 fC), and dump closing before precharge opens in the sequencer (logic bench), with the layout fault of
-`signoff/core.toml` (LVS).
+capacitors drawn at the trim unit's width (trim_reach), dump closing before precharge opens in the sequencer
+(logic bench), and the replica's drop resistor sized at a sixth of its length and drawn to match
+(packet_trimmed on the model), with the layout fault of `signoff/core.toml` (LVS).
 
 Outside CI, on the model at tt (`make records`), the reconstructed charge reads 0.17 to 0.30 % low from 10 nA
 to 1.47 uA, the 0.9 fC that the trim step leaves plus the packet's rise with the input node, and the largest
-single burst reconstructed within 1 % is 1.1 pC. On transistors (`make overload`, schematic core) it is 1 pC at
-tt and ss_cold, and larger bursts read low. With one trim at 27 C the packet drifts by 0.27 % from -20 to
-85 C (`make drift`, extracted core). The replica moves the packet by 18.3 fC for 100 mV on the input node against 27.5 fC
-with a fixed precharge (`make fixed-precharge`, schematic replica in both). At AVDD 3.6 V 84 of 206 devices see more than the 3.3 V gate
-rating, and the phases block's level shifters see up to 4.18 V (`make stress`, extracted core).
+single burst reconstructed within 1 % is 1.1 pC. On transistors (`make overload`, schematic blocks) it is 1 pC
+at tt and ss_cold, and larger bursts read low. With one trim at 27 C the packet drifts by 0.27 % from -20 to
+85 C (`make drift`, extracted core). The replica moves the packet by 18.3 fC for 100 mV on the input node
+against 27.5 fC with a fixed precharge (`make fixed-precharge`, schematic replica in both), and its tracking
+gain of 0.33 to 0.37 misses the project's row of 0.85. STRESS_LINE At the two crossings whose runs had
+needed ngspice's transient operating point, the front end brought up from a supply ramp reaches the state of
+its operating point (`make power-up`), so there is no second state, and both runs meet their rows.
 
 `signoff/pending` lists what is still open: the trim span against the specification's "about +-12 %", the
-operating-point fallbacks of two runs at crossings outside the sign-off corners, the plan's overload case,
-and the level shifters' overshoot.
+replica's tracking gain, the phases block's stress row, and the two missed stretch rows.
 
 ## Use
 
@@ -113,7 +115,8 @@ Other targets run outside CI and record what they print:
 | `make fixed-precharge` | the packet against the input node level with the replica and with a fixed-precharge variant |
 | `make stress` | the largest gate, drain and bulk voltages of every 3.3 V device over one event at AVDD 3.6 V |
 | `make headroom`, `make crossings` | the integrator's headroom, and each block's shortest bench at the crossings of the corners |
-| `make layout`, `make layout-plot` | the core layout into `build/layout`, and its pictures in `doc/plots` |
+| `make power-up` | the front end's operating point against its state after a supply ramp, at the crossings whose runs had needed the ramp |
+| `make layout`, `make layout-plot` | the core and integrator layouts into `build/layout`, and their pictures in `doc/plots` |
 
 ## Tools
 
