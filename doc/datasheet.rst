@@ -428,7 +428,7 @@ current of 10 nA and does not change the packet.
 
 The phases block drives the switch gates between its inner levels, floor near 0.15 V and rail a pmos threshold
 below avdd, and every switch uses at least the rated channel length of its device type. ``make stress`` runs the
-channel with the core extracted through reset and one event at 1 uA and records every 3.3 V device's largest
+channel with the core and the integrator extracted through reset and one event at 1 uA and records every 3.3 V device's largest
 terminal voltages.
 
 .. list-table:: Stress at AVDD 3.6 V, 311 devices, make stress

@@ -325,8 +325,10 @@ not in a review of the plan.
        about -0.6 V and overshoot to about 3.74 V when a dvdd input falls, so pmos gates see up to 4.18 V.
      - serious
      - The pull-downs sit under cascodes, the latch holds its low side with nmos keepers, and every switching
-       gate is fed through an RC softener. Every node of the block now stays within 0.09 V of the rails.
-       RESULT_PHASES
+       gate is fed through an RC softener. Rail-to-rail stages still overshot by about 10 mV, so the block's
+       3.3 V stages run from an inner rail a pmos threshold below avdd, and the pmos switch drives fall only
+       to an inner floor near 0.2 V. The block then reads 3.41 to 3.44 V, the reset and dump switches' gate to
+       body, and ``make stress`` finds no gate above AVDD in the channel.
      - ``phases_stress`` bench, project row ``phases_stress`` (at most 3.6 V at AVDD 3.6 V, every corner);
        ``make stress`` for the whole channel.
    * - DR-38

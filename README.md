@@ -84,7 +84,7 @@ single burst reconstructed within 1 % is 1.1 pC. On transistors (`make overload`
 at tt and ss_cold, and larger bursts read low. With one trim at 27 C the packet drifts by 0.27 % from -20 to
 85 C (`make drift`, extracted core). The replica moves the packet by 18.3 fC for 100 mV on the input node
 against 27.5 fC with a fixed precharge (`make fixed-precharge`, schematic replica in both), and its tracking
-gain of 0.33 to 0.37 misses the project's row of 0.85. STRESS_LINE At the two crossings whose runs had
+gain of 0.33 to 0.37 misses the project's row of 0.85. At AVDD 3.6 V no gate of the channel sees more than AVDD, and two see more than the 3.3 V rating, the dump and reset switches at 3.44 V from gate to body (`make stress`, core and integrator extracted). At the two crossings whose runs had
 needed ngspice's transient operating point, the front end brought up from a supply ramp reaches the state of
 its operating point (`make power-up`), so there is no second state, and both runs meet their rows.
 
