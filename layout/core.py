@@ -1,13 +1,12 @@
 import os
+import sys
 
 import pya
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
-    "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0),
-    "TopVia1": (125, 0), "ThickGateOx": (44, 0), "NWell": (31, 0), "Metal3.label": (30, 25),
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from sheet import METALS, Sheet  # noqa: E402
+
 
 # trim unit side; the slot pitch and every place in a slot follow it
 UNIT = 1.64
@@ -49,49 +48,6 @@ def image(column, row):
 
 # bit 0 is a single unit, so its image site holds a spare with both plates on avss
 SPARE = image(6, 1)
-
-
-class Sheet:
-    """One layout cell with the drawing helpers, in um."""
-
-    def __init__(self, layout, name):
-        self.layout = layout
-        self.cell = layout.create_cell(name)
-        self.variants = {}
-
-    def layer(self, name):
-        return self.layout.layer(*LAYERS[name])
-
-    def rect(self, name, x0, y0, x1, y1, cell=None):
-        (cell or self.cell).shapes(self.layer(name)).insert(pya.DBox(x0, y0, x1, y1))
-
-    def label(self, text, x, y):
-        self.cell.shapes(self.layer("Metal3.label")).insert(pya.DText(text, x, y))
-
-    def pcell(self, name, **params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.variants:
-            self.variants[key] = self.layout.create_cell(name, "SG13_dev", params)
-            if self.variants[key] is None:
-                raise RuntimeError(f"the kit has no PCell {name}")
-        return self.variants[key]
-
-    def place(self, child, x, y, mirror=False, cell=None):
-        trans = pya.DTrans(pya.DTrans.M90 if mirror else pya.DTrans.R0, pya.DVector(x, y))
-        (cell or self.cell).insert(pya.DCellInstArray(child.cell_index(), trans))
-
-    def via(self, x, y, bottom, top, cell=None):
-        """A one-cut via stack, with its inner pads grown to the minimum metal area."""
-        if bottom == "GatPoly":
-            stack = self.pcell("via_stack", b_layer="GatPoly", t_layer=top, vn_columns=1, vn_rows=1)
-        else:
-            stack = self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1,
-                               vt1_columns=1, vt1_rows=1, vt2_columns=1, vt2_rows=1)
-        self.place(stack, x, y, cell=cell)
-        if bottom in METALS:
-            inner = METALS[METALS.index(bottom) + 1:METALS.index(top) if top in METALS else len(METALS)]
-            for metal in inner:
-                self.rect(metal, x - 0.25, y - 0.15, x + 0.25, y + 0.15, cell=cell)
 
 
 def slot(column, row):

@@ -41,7 +41,7 @@ The model bench (``python3 -m rotiq.model``) makes three block runs at its corne
 
 tau_switch is not fitted. It is set to 10 ns, the plate's time constant through its switch and the replica's output, because both phases last at least 120 ns and the figure shapes only the edges.
 
-The fitted set at tt is committed as ``model/typical.args`` (``make model-args``), which the logic bench and the long records read.
+The fitted set at tt is committed as ``model/typical.args`` (``make model-args``), which the logic bench and the long records read. The committed set was fitted before the integrator was drawn and the phases block moved to its inner rails. On the sign-off run the model bench fits those netlists at every corner itself, so only the logic bench and the records use the older set.
 
 Trim search and agreement
 -------------------------
