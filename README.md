@@ -30,12 +30,13 @@ rail.
 
 ## Results
 
-VERDICT_LINE Every analog block is transistors with junction areas, and the
-sequencer acts through `d_cosim` in the transient benches. The removal array and the replica (`layout/core.py`)
-and the integrator (`layout/integrator.py`) are drawn, DRC clean and LVS matched, and every bench that uses
-them simulates their extracted netlists. The bias, phases and comparator blocks are schematics with estimated
-wire loads. The model rows come from the real-number model,
-fitted at each corner to block runs of that corner, and the flow rows from the routed sequencer.
+`signoff/core.toml` and `signoff/integrator.toml` end **SIGNOFF PASS**. `signoff/rotiq.toml` ends **SIGNOFF
+OPEN**: its one failing item, the project's tracking_gain row, is on the pending list. Every analog block is
+transistors with junction areas, and the sequencer acts through `d_cosim` in the transient benches. The removal
+array and the replica (`layout/core.py`) and the integrator (`layout/integrator.py`) are drawn, DRC clean and
+LVS matched, and every bench that uses them simulates their extracted netlists. The bias, phases and comparator
+blocks are schematics with estimated wire loads. The model rows come from the real-number model, fitted at each
+corner to block runs of that corner, and the flow rows from the routed sequencer.
 
 The table gives each row's worst figure over the corners. The figures are from `bash .ci/run` on a clean
 clone of commit 10c2b81 with an empty HOME, which exited 0 after 1681 s, with a signoff wall time of 1674 s on
@@ -78,15 +79,19 @@ capacitors drawn at the trim unit's width (trim_reach), dump closing before prec
 (logic bench), and the replica's drop resistor sized at a sixth of its length and drawn to match
 (packet_trimmed on the model), with the layout fault of `signoff/core.toml` (LVS).
 
-Outside CI, on the model at tt (`make records`), the reconstructed charge reads 0.17 to 0.30 % low from 10 nA
-to 1.47 uA, the 0.9 fC that the trim step leaves plus the packet's rise with the input node, and the largest
-single burst reconstructed within 1 % is 1.1 pC. On transistors (`make overload`, schematic blocks) it is 1 pC
-at tt and ss_cold, and larger bursts read low. With one trim at 27 C the packet drifts by 0.27 % from -20 to
-85 C (`make drift`, extracted core). The replica moves the packet by 18.3 fC for 100 mV on the input node
-against 27.5 fC with a fixed precharge (`make fixed-precharge`, schematic replica in both), and its tracking
-gain of 0.33 to 0.37 misses the project's row of 0.85. At AVDD 3.6 V no gate of the channel sees more than AVDD, and two see more than the 3.3 V rating, the dump and reset switches at 3.44 V from gate to body (`make stress`, core and integrator extracted). At the two crossings whose runs had
-needed ngspice's transient operating point, the front end brought up from a supply ramp reaches the state of
-its operating point (`make power-up`), so there is no second state, and both runs meet their rows.
+Outside CI, on the model at tt (`make records`), the reconstructed charge reads 0.17 to 0.30 % low from 10 nA to
+1.47 uA, the 0.9 fC that the trim step leaves plus the packet's rise with the input node, and the largest single
+burst reconstructed within 1 % is 1.1 pC. On transistors (`make overload`, schematic blocks) it is 1 pC at tt
+and ss_cold, and larger bursts read low. With one trim at 27 C the packet drifts by 0.27 % from -20 to 85 C
+(`make drift`, extracted core). The replica moves the packet by 18.3 fC for 100 mV on the input node against
+27.5 fC with a fixed precharge (`make fixed-precharge`, schematic replica in both), and its tracking gain of
+0.33 to 0.37 misses the project's row of 0.85. At AVDD 3.6 V no gate of the channel sees more than AVDD, and two
+see more than the 3.3 V rating, the dump and reset switches at 3.44 V from gate to body (`make stress`, core and
+integrator extracted). At the two crossings whose runs had needed ngspice's transient operating point, the front
+end brought up from a supply ramp reaches the state of its operating point (`make power-up`), so there is no
+second state, and both runs meet their rows. Of these targets, `make overload`, `make stress` and `make power-
+up` ran on the present netlists; `make records`, `make drift` and `make fixed-precharge` were last run before
+the integrator was drawn and the phases block moved to its inner rails.
 
 `signoff/pending` lists what is still open: the trim span against the specification's "about +-12 %", the
 replica's tracking gain, the phases block's stress row, and the two missed stretch rows.
@@ -137,7 +142,7 @@ failing item is on the pending list `signoff/pending`.
 | `flow/` | the OpenROAD flow settings, SDC and timing script of the sequencer |
 | `benches/` | ngspice decks of the benches |
 | `rotiq/` | Python measurements, the model fit and trim search, and the command benches |
-| `layout/` | the KLayout script that draws the removal array and the replica, and its picture script |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the KLayout scripts that draw the removal array and the replica (`core.py`) and the integrator (`integrator.py`) with their shared helpers (`sheet.py`), and the picture script |
+| `signoff/` | the sign-off configurations of the channel, the drawn core and the drawn integrator, the locked limits and the pending list |
 | `tests/` | pytest of the measurements, with `cases/`, `fixtures/` and the planted faults in `faults/` |
 | `doc/` | datasheet, design review record and design notes |
