@@ -102,7 +102,7 @@ Two commands set up and run everything on a fresh machine of this kind:
 
 | command | what it does |
 |---|---|
-| `make bench BENCH=packet CORNER=tt` | installs the Python packages, builds the sequencer and the core layout, and runs the packet bench at one corner |
+| `make bench BENCH=packet CORNER=tt` | installs the Python packages, builds the sequencer and the core and integrator layouts, and runs the packet bench at one corner |
 | `make test` | pytest of the measurements, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` and the sign-off wall time |
 
 Other targets run outside CI and record what they print:
