@@ -153,56 +153,56 @@ for 5 us on the model and on the transistor channel at the same code.
      - 14
      - 6
      - 7
-     - 23
+     - 24
    * - Packet at code 14 (fC)
-     - 500.92
-     - 563.94
+     - 500.21
+     - 563.41
      - 558.77
-     - 445.05
+     - 443.91
    * - Packet after trim (fC)
-     - 500.92
-     - 497.98
-     - 501.15
-     - 497.62
+     - 500.21
+     - 497.28
+     - 500.73
+     - 502.66
    * - Code 31 check (fC)
-     - 0.36
-     - 0.41
-     - 0.38
-     - 0.33
+     - 0.19
+     - 0.32
+     - 0.30
+     - 0.07
    * - C_f,eff (fF)
-     - 500.2
-     - 549.4
-     - 549.7
-     - 450.5
+     - 506.0
+     - 555.2
+     - 555.4
+     - 456.5
    * - V_ls (V)
-     - 1.8209
-     - 1.8927
-     - 1.8752
-     - 1.7637
+     - 1.8250
+     - 1.8969
+     - 1.8804
+     - 1.7671
    * - Count, model and transistors
      - 9, 9
      - 9, 9
      - 9, 9
      - 10, 10
    * - Charge, model (pC)
-     - 4.9878
-     - 5.0132
-     - 4.9852
-     - 5.0193
+     - 4.9952
+     - 5.0199
+     - 4.9896
+     - 4.9724
    * - Charge, transistors (pC)
-     - 4.9943
-     - 5.0188
-     - 4.9921
-     - 5.0334
+     - 4.9972
+     - 5.0208
+     - 4.9931
+     - 4.9768
    * - Agreement (%)
-     - 0.129
-     - 0.113
-     - 0.137
-     - 0.280
+     - 0.039
+     - 0.017
+     - 0.071
+     - 0.089
 
 The trim code that the model finds is the one that the packet bench finds on transistors at three corners,
-and one lower at ff_hot, where 500 fC lies between codes 23 and 24 (498.0 and 504.2 fC on the core with the bias,
-extracted, in a hand run of every code at ff_hot), so either meets the row. The model fits every core event within 0.04 fC and misses the check at code 31 by at most 0.41 fC. The model has
+and one higher at ff_hot, where 500 fC lies between codes 23 and 24 (498.0 and 504.2 fC on the core with the bias,
+extracted, in a hand run of every code at ff_hot), so either meets the row. The model fits every core event within 0.04 fC and misses the check at code 31 by at most 0.32 fC. The model has
 no noise and no mismatch, and it does not bound the input node at the supplies, so in saturation its figures
 describe the charge balance only.
 
@@ -212,7 +212,7 @@ Trim
 The packet is C_sw(code) times the level shift, and the 5-bit binary trim sets C_sw. One trim step is
 about 1.45 % of the packet, with code 14 typical. Every trim unit has its own bottom-plate switch.
 
-.. list-table:: Trim at 100 nA, packet bench, transistors with the core extracted, sign-off run
+.. list-table:: Trim at 100 nA, packet bench, transistors with the core and integrator extracted, sign-off run
    :header-rows: 1
 
    * - Figure
@@ -221,20 +221,20 @@ about 1.45 % of the packet, with code 14 typical. Every trim unit has its own bo
      - ss_hot
      - ff_hot
    * - Packet at code 14 (fC)
-     - 500.0
-     - 562.9
-     - 557.8
+     - 500.4
+     - 563.7
+     - 559.0
      - 444.1
    * - Code
      - 14
      - 6
      - 7
-     - 24
+     - 23
    * - Packet after trim (fC)
-     - 500.1
-     - 497.1
-     - 500.1
-     - 502.7
+     - 500.5
+     - 497.6
+     - 500.8
+     - 496.5
 
 The packet bench trims on transistors at 100 nA, with one event at code 14 and one at a computed code, and the
 model bench trims on the model (Model, above). Both trim at the corner itself.
@@ -327,7 +327,7 @@ The noise row is a ``.noise`` estimate at zero sensor current, weighted for corr
 so the clocked parts are estimates. The removal terms use the capacitance of a trimmed channel, 500 fC over the
 level shift at the corner.
 
-.. list-table:: Terms of the noise estimate (e rms), core extracted, sign-off run
+.. list-table:: Terms of the noise estimate (e rms), core and integrator extracted, sign-off run
    :header-rows: 1
 
    * - Term
@@ -336,25 +336,25 @@ level shift at the corner.
      - ss_hot
      - ff_hot
    * - Integrator, buffer, readout filter and vref (CDS)
-     - 182
-     - 168
-     - 202
-     - 200
+     - 185
+     - 171
+     - 205
+     - 204
    * - Removal kT/C, two samplings, added by hand
      - 288
      - 260
-     - 311
+     - 310
      - 319
    * - Replica noise held on the plate
-     - 190
-     - 189
-     - 224
-     - 206
+     - 204
+     - 211
+     - 242
+     - 214
    * - Total
-     - 390
-     - 362
-     - 433
-     - 429
+     - 398
+     - 376
+     - 444
+     - 434
 
 The removal term is kT/C of the trimmed C_sw sampled twice. The replica term is its output noise held on the
 plate when precharge opens. The amplifier term is the CDS-weighted output noise of the integrator, buffer,

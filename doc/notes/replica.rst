@@ -148,7 +148,7 @@ Noise
 -----
 
 The noise bench's replica term is the plate noise against ``in`` with precharge closed, less the plate's own
-kT/C. At ss_hot it is 224 e (``signoff sim signoff/rotiq.toml noise --corner ss_hot``, extracted core). Most of
+kT/C. At ss_hot it is 242 e (noise bench of the sign-off run, core and integrator extracted). Most of
 it is the integrator's input noise above the replica's tracking bandwidth, and the bias block's flicker noise
 on vref, of which 40 % is not tracked.
 
