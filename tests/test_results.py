@@ -48,3 +48,16 @@ def test_markdown_names_the_worst_corner_for_either_kind_of_limit():
 def test_worst_in_a_band_is_the_farthest_from_its_middle_in_either_order():
     assert results.worst([501.2, 497.6, 500.9], "at least 495, at most 505") == 497.6
     assert results.worst([497.6, 501.2], "at least 495, at most 505") == 497.6
+
+
+def test_pending_rows_are_read_from_spec_keys(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("trim_span   reason\nrotiq:spec:tracking_gain   reason\nrotiq:faults   reason\n")
+    assert results.pending_rows(path) == {"tracking_gain"}
+
+
+def test_row_without_value_fails_unless_pending():
+    rows = [("gain", "replica.gain", "at least 0.85", "V/V", False, "")]
+    with pytest.raises(results.ResultsError):
+        results.markdown(rows, {})
+    assert "no value, pending" in results.markdown(rows, {}, {"gain"})
