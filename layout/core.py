@@ -5,7 +5,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from sheet import METALS, Sheet  # noqa: E402
+from sheet import METALS, Sheet, write_cell  # noqa: E402
 
 
 # trim unit side; the slot pitch and every place in a slot follow it
@@ -548,21 +548,8 @@ CELLS = {"removal": removal, "replica": replica}
 
 def main():
     folder = globals().get("out", "build/layout")
-    os.makedirs(folder, exist_ok=True)
     for name, draw in CELLS.items():
-        layout = pya.Layout()
-        layout.dbu = 0.001
-        layout.technology_name = "sg13g2"
-        top = draw(layout)
-
-        # leaf cells side by side in one layout must not share a subcell name
-        for cell in list(layout.each_cell()):
-            if cell.cell_index() != top.cell_index():
-                cell.name = f"{name}_{cell.name}"
-        options = pya.SaveLayoutOptions()
-        options.write_context_info = False
-        layout.write(os.path.join(folder, f"{name}.gds"), options)
-        print(f"{name}: {folder}/{name}.gds")
+        write_cell(folder, name, draw)
 
 
 main()

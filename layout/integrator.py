@@ -5,7 +5,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from sheet import Channel, Mos, Sheet, Wiring  # noqa: E402
+from sheet import Channel, Mos, Sheet, Wiring, write_cell  # noqa: E402
 
 N, P = "nmosHV", "pmosHV"
 GAP = 0.6
@@ -313,19 +313,7 @@ def draw_caps(sheet, wiring, right):
 
 
 def main():
-    folder = globals().get("out", "build/layout")
-    os.makedirs(folder, exist_ok=True)
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    top = main_cell(layout)
-    for cell in list(layout.each_cell()):
-        if cell.cell_index() != top.cell_index():
-            cell.name = f"integrator_{cell.name}"
-    options = pya.SaveLayoutOptions()
-    options.write_context_info = False
-    layout.write(os.path.join(folder, "integrator.gds"), options)
-    print(f"integrator: {folder}/integrator.gds")
+    write_cell(globals().get("out", "build/layout"), "integrator", main_cell)
 
 
 main()

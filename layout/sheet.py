@@ -1,3 +1,5 @@
+import os
+
 import pya
 
 LAYERS = {
@@ -153,3 +155,21 @@ def clash(lines, space, reach, layer):
         for other, ox, olow, ohigh in lines[index + 1:]:
             if net != other and abs(x - ox) < space and low < ohigh + reach and olow < high + reach:
                 raise RuntimeError(f"{layer} of {net} and {other} meet near x {x:.2f}")
+
+
+def write_cell(folder, name, draw):
+    """Draw one top cell into its own GDS, with its leaf cells renamed after it."""
+    os.makedirs(folder, exist_ok=True)
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = draw(layout)
+
+    # leaf cells of different top cells must not share a name where their layouts meet
+    for cell in list(layout.each_cell()):
+        if cell.cell_index() != top.cell_index():
+            cell.name = f"{name}_{cell.name}"
+    options = pya.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(os.path.join(folder, f"{name}.gds"), options)
+    print(f"{name}: {folder}/{name}.gds")
