@@ -469,7 +469,8 @@ The integrator is drawn as well (14224 um2, 175.8 um by 80.9 um). Its input pair
 ABBA order with a dummy at each end, and the fold sources, fold cascodes, mirror cascodes and mirrors are ABBA
 groups stacked in columns on one pitch, so each net of a pair meets the next row at the same place. The 8 pF
 readout capacitor takes most of the area. ``signoff/integrator.toml`` judges its DRC and LVS and the phase
-margin of the extracted cell with its real loads (68.2 to 69.0 degrees over the corners).
+margin of the extracted cell with its real loads (68.2 to 69.0 degrees over the corners, extracted, sign-off run
+of 07264eb).
 
 .. image:: plots/removal_layout.png
 
