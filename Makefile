@@ -78,7 +78,10 @@ model-args: deps all layout
 logic: deps
 	$(PYTHON) -m rotiq.logic
 
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# the kit's PCell library writes its preprocessed modules under the temporary folder and deletes them, so each
+# checkout keeps its own: two builds at once (the sign-off's faults) would otherwise delete each other's files
+KLAYOUT_TMP := $(CURDIR)/build/klayout_tmp
+KLAYOUT := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout:
 	mkdir -p build/layout

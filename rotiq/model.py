@@ -319,8 +319,9 @@ def compile_bench(top, bench, built):
     return built
 
 
-def build_model():
-    return compile_bench("channel_tb", "model/channel_tb.sv", BUILT)
+def build_model(built=BUILT):
+    """The record bench's image; a bench run builds its own in its run folder, as the corners run at once."""
+    return compile_bench("channel_tb", "model/channel_tb.sv", built)
 
 
 @dataclass
@@ -401,7 +402,7 @@ def main():
     try:
         header, netlist, folder = spice.environment()
         dvdd = trim.dvdd()
-        build_model()
+        built = build_model(Path(folder) / "channel_tb.vvp")
 
         # block runs
         with ThreadPoolExecutor(2) as pool:
@@ -418,12 +419,14 @@ def main():
         kept = [code not in CHECKS for code in CODES]
 
         # trim search on the model
-        pretrim = model_packet(fit.values, trim.MIDDLE)
-        code, trimmed = trim_search(lambda value: model_packet(fit.values, value), predicted_code(fit.values))
+        pretrim = model_packet(fit.values, trim.MIDDLE, built)
+        code, trimmed = trim_search(lambda value: model_packet(fit.values, value, built),
+                                    predicted_code(fit.values))
 
         # the trimmed channel, model and transistors, 1 uA for 5 us
         start, stop = channel.START, channel.START + channel.DURATION + channel.IDLE
-        record = run_model(fit.values, code, channel.CURRENT, start, start + channel.DURATION, stop, read=start)
+        record = run_model(fit.values, code, channel.CURRENT, start, start + channel.DURATION, stop, read=start,
+                           built=built)
         capacitance_eff = fit.integrator["c_f_eff"]
         model_charge = channel.reconstruct(int(record.figures["count"]), record.figures["out_start"],
                                            record.figures["out_stop"], capacitance_eff)
