@@ -314,3 +314,14 @@ Power bench time
    With the logic as stdcell transistors, a 2.5 us run with a 0.2 ns step limit took over 20 CPU minutes. A
    1 ns limit over 1.7 us failed with a time step too small on ``clk``, which had no capacitance beside the
    50 ohm source. A 10 fF wire estimate on the clock line was added.
+
+Clock edges on the analog matrix
+   The 50 MHz clock reached the sequencer through a 50 ohm source and a stdcell input buffer, so ngspice
+   resolved every clock edge as an analog edge although no analog node sees the clock. The packet bench's
+   code-14 deck at tt took 4208 time points and 54 s, and in the sign-off run of 07264eb the channel, packet
+   and model benches took 590 to 950 s a corner. The event deck now clocks the sequencer with a digital node
+   from a ``d_osc``, as the column logic delivers it, and the buffer is gone. The same deck takes 1801 points
+   and 23 s, and its packet moved by 0.002 fC. ``signoff sim`` at tt then gave 0.0840 % flatness (0.0837 %
+   before), a channel error of 0.0556 % (0.0561 %) and a model agreement of 0.0399 % (0.0393 %), in 256, 190
+   and 310 s with the three benches running together. The power bench keeps its analog clock, since there
+   the clock drives the sequencer's stdcells and their supply current is part of the row.

@@ -346,3 +346,9 @@ Layout plot
    The first plot came out white on white. The last argument of KLayout's ``save_image_with_options`` asks for
    a monochrome image, and the kit's layer colours are made for a dark background. The plot now uses colour on
    black.
+
+KLayout's temporary PCell modules
+   The kit's PCell library writes each preprocessed module to the temporary folder under a fixed name, loads
+   it and deletes it. The sign-off's faults build two patched copies of the project at once, and in one CI
+   run one build deleted the other's file and failed with FileNotFoundError. ``make layout`` now gives
+   KLayout a temporary folder under each checkout's ``build/``.

@@ -56,3 +56,12 @@ Limits
 The model holds no noise and no mismatch. In saturation the input node is not bounded by the supplies, so records with the output saturated for microseconds describe the charge balance, not the node's level.
 
 The trim bits do not add up exactly. At ff_hot, where every code was run once on the core (46 s on six workers), bits 2 and 3 add 25.5 and 50.5 fC alone but 22.6 and 45.6 fC with bit 4 set, and a fit of single bits alone misses code 31 by 8.8 fC and code 23 by 3.9 fC. A likely cause, which was not checked, is that the floating bottom plate of an open unit couples to its neighbours, and bit 4's 16 units neighbour most of the others. With the four pair terms, fitted from codes 17, 18, 20 and 24, the same fit predicts all 32 codes within 0.51 fC. Code 31 is left out of the fit and printed as a check (``model.check_code31_fc``), and ``model.fit_misfit_fc`` is the largest miss of the events that enter it.
+
+Design failures
+---------------
+
+Record image shared by the corners
+   The model bench compiled its Icarus image into ``build/model/channel_tb.vvp``, which the sign-off's four
+   corners wrote at the same time. In one sign-off run in CI, ``packet_trimmed`` failed at a corner whose log
+   was not printed. The shared image was the one file that four corners wrote at once, so the cause is likely
+   but not shown. Each run of the bench now builds its own image in its run folder.
