@@ -16,13 +16,11 @@ vdvdd dvdd 0 {dvdd}
 isense 0 in pwl(0 0 1n 0 2n {i_sense})
 csense in 0 1p
 
-* the 50 MHz clock is a digital node into the sequencer: no analog node sees it, and its edges on the
-* analog matrix cost each run twice its time. rising edges at 5.25 ns and every 20 ns after
-vclock_control clock_control 0 0
-aclock clock_control clk clock_oscillator
-.model clock_oscillator d_osc(cntl_array=[-1 1] freq_array=[50e6 50e6] duty_cycle=0.5 init_phase=85.5
-+ rise_delay=1p fall_delay=1p)
-* controls through source impedances
+* clock and controls through source impedances
+vclock clock_source 0 pulse(0 {dvdd} 5n 0.5n 0.5n 9.5n 20n)
+rclock clock_source clk 50
+* clock line wire estimate
+cclock clk 0 10f
 vreset reset_source 0 pwl(0 0 {t_reset} 0 {t_reset+2n} {dvdd})
 rreset reset_source rst_n 1k
 venable enable_source 0 {dvdd}

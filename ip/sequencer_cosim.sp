@@ -1,17 +1,18 @@
 .subckt sequencer_cosim dvdd dvss clk rst_n en trip pre dump rst
 + count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 ovf
 
-* clk is a digital node from the bench's clock: it drives no analog node here
 * input buffers
+* the clock goes straight to its bridge: a buffer there doubles every run's time points and reaches no
+* analog node, since the clock drives only the sequencer
 xbuffer_rst_n rst_n_in rst_n dvdd dvss sg13g2_buf_1
 xbuffer_en en_in en dvdd dvss sg13g2_buf_1
 xbuffer_trip trip_in trip dvdd dvss sg13g2_buf_1
 
-abridge_in [rst_n_in en_in trip_in] [rst_n_d en_d trip_d] sequencer_adc
+abridge_in [clk rst_n_in en_in trip_in] [clk_d rst_n_d en_d trip_d] sequencer_adc
 .model sequencer_adc adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=1p fall_delay=1p
 
 * ivlng takes the inputs of the top module in declaration order, then its outputs, with each bus msb first
-asequencer [clk rst_n_d en_d trip_d]
+asequencer [clk_d rst_n_d en_d trip_d]
 + [pre_raw_d dump_raw_d rst_raw_d count11_d count10_d count9_d count8_d count7_d count6_d
 + count5_d count4_d count3_d count2_d count1_d count0_d ovf_d] sequencer_rtl
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=100p

@@ -316,12 +316,9 @@ Power bench time
    50 ohm source. A 10 fF wire estimate on the clock line was added.
 
 Clock edges on the analog matrix
-   The 50 MHz clock reached the sequencer through a 50 ohm source and a stdcell input buffer, so ngspice
-   resolved every clock edge as an analog edge although no analog node sees the clock. The packet bench's
-   code-14 deck at tt took 4208 time points and 54 s, and in the sign-off run of 07264eb the channel, packet
-   and model benches took 590 to 950 s a corner. The event deck now clocks the sequencer with a digital node
-   from a ``d_osc``, as the column logic delivers it, and the buffer is gone. The same deck takes 1801 points
-   and 23 s, and its packet moved by 0.002 fC. ``signoff sim`` at tt then gave 0.0840 % flatness (0.0837 %
-   before), a channel error of 0.0556 % (0.0561 %) and a model agreement of 0.0399 % (0.0393 %), in 256, 190
-   and 310 s with the three benches running together. The power bench keeps its analog clock, since there
-   the clock drives the sequencer's stdcells and their supply current is part of the row.
+   The 50 MHz clock reached the sequencer's bridge through a stdcell input buffer, whose 50 ps edges ngspice
+   resolved with the whole channel, although the clock drives no analog node. The packet bench's code-14 deck
+   at tt took 4208 time points and 20322 iterations, and in the sign-off run of 07264eb the channel, packet and
+   model benches took 590 to 950 s a corner. The clock now goes from its 50 ohm source with 0.5 ns edges and a
+   10 fF wire estimate straight to the bridge. The same deck then takes 3233 points and 10048 iterations. The
+   power bench keeps the clock into the sequencer's stdcells, since their supply current is part of its row.
