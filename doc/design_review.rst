@@ -357,7 +357,7 @@ not in a review of the plan.
      - No circuit fault was caught on a model figure. The layout slip of the main capacitors moved the
        model's trimmed packet, but its entry was judged by ``trim_reach``.
      - minor
-     - A circuit slip, the replica's drop resistor sized at a third of its length and drawn to match, is
+     - A circuit slip, the replica's drop resistor sized at a sixth of its length and drawn to match, is
        judged by ``packet_trimmed``. On the model bench at tt and
        ff_hot the slip leaves a level shift of 1.39 and 1.35 V, and code 31 reaches only 469 and 417 fC.
      - Fault entry ``replica_drop_short.patch`` (``spec:packet_trimmed``).

@@ -13,7 +13,7 @@ from . import corners, spice, trim
 DECK = "benches/core.sp"
 CODES = (0, trim.MIDDLE, 31)
 NEIGHBOURS = (7, 8, trim.MIDDLE - 1, trim.MIDDLE + 1, 15, 16)
-WORKERS = 4
+WORKERS = 6
 
 
 class ReachError(ValueError):

@@ -74,10 +74,11 @@ level_shift stretch row has no value because the replica bench's tracking check 
 | integrator_phase_margin | at least 60 | 68.2 | deg | ff_hot | integrator extracted, its loads schematic |
 
 Rows whose bench runs its own crossings or has no analog corner (trim_reach, logic, flow) are judged once,
-at tt. The planted faults are all caught: a start-up kick removed from the bias (startup), the main removal
-capacitors drawn at the trim unit's width (trim_reach), dump closing before precharge opens in the sequencer
-(logic bench), and the replica's drop resistor sized at a sixth of its length and drawn to match
-(packet_trimmed on the model), with the layout fault of `signoff/core.toml` (LVS).
+at tt. The planted faults are all caught: a start-up kick removed from the bias (startup), dump closing before
+precharge opens in the sequencer (logic bench), and the replica's drop resistor sized at a sixth of its length
+and drawn to match (packet_trimmed on the model). The two layout faults of `signoff/core.toml`, a bit 3 trim
+unit's bottom plate joined to its bit 4 neighbour and the main removal capacitors drawn at the trim unit's
+width, are caught by LVS.
 
 Outside CI, on the model at tt (`make records`), the reconstructed charge reads 0.17 to 0.30 % low from 10 nA to
 1.47 uA, the 0.9 fC that the trim step leaves plus the packet's rise with the input node, and the largest single
