@@ -26,6 +26,10 @@ xfrontend in out avdd 0 dvdd 0 trim4 trim3 trim2 trim1 trim0 pre dump rst trip f
 xtripload tripload trip dvdd 0 sg13g2_buf_1
 cout out 0 50f
 
+* at ff_hot the operating point falls back to a transient that leaves the gigaohm vref filter unsettled, and the
+* two tracking runs then start from different input nodes
+.nodeset v(xfrontend.vref)=2.2 v(in)=2.2 v(xfrontend.out_fast)=2.2
+
 * tracking copy: a second replica with the removal array on vpre and the comparator on vth, its input
 * node held 1 kohm behind the channel's input node plus in_offset. its bias currents are copies of
 * the bias block's output branches, because a second bias block keeps the operating point from
