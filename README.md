@@ -39,32 +39,33 @@ blocks are schematics with estimated wire loads. The model rows come from the re
 corner to block runs of that corner, and the flow rows from the routed sequencer.
 
 The table gives each row's worst figure over the corners. The figures are from `bash .ci/run` on a clean
-clone of commit 07264eb with an empty HOME and the locked files beside it, and 276 pytest cases passed. The
-level_shift stretch row has no value because the replica bench's tracking check voided its run at ff_hot.
+clone of commit 36f81cd with an empty HOME, and 278 pytest cases passed. The tracking_gain and level_shift rows
+have no value because the replica bench's tracking check voided its run at ff_hot, which the bench's start near
+the reference has since mended.
 [doc/datasheet.rst](doc/datasheet.rst) has every row at every corner (`doc/results.rst`, written by
 `python3 -m rotiq.results` from that run's `spec/values.csv`).
 
 | Row | Limit | Worst | Unit | Where | From |
 |---|---|---|---|---|---|
-| tracking_gain | at least 0.85 | no value, pending | V/V | | transistors, core and integrator extracted |
 | trim_reach | at least 1 | 1.45 | LSB | tt | transistors, core schematic with the bias |
 | trim_spread (stretch) | none | 17.89 | % | tt | transistors, core schematic with the bias |
+| tracking_gain | at least 0.85 | no value, pending | V/V | | transistors, core and integrator extracted |
 | level_shift (stretch) | none | no value | V | | transistors, core and integrator extracted |
 | bias_ringing | at most 1 | 0.001 | mV | ss_hot | schematic (bias) |
 | phases_stress | at most 3.6 | 3.444 | V | ss_hot | schematic (phases) |
-| flatness | at most 1 | 0.1084 | % | ss_hot | transistors, core and integrator extracted |
-| flatness_typical | at most 0.5 | 0.0837 | % | tt | transistors, core and integrator extracted |
+| flatness | at most 1 | 0.1077 | % | ss_hot | transistors, core and integrator extracted |
+| flatness_typical | at most 0.5 | 0.0839 | % | tt | transistors, core and integrator extracted |
 | packet_trimmed | at least 495, at most 505 | 497.3 | fC | ss_cold | model, fitted to block runs with the core and integrator extracted |
-| flatness_2u (stretch) | at most 1 | 8.714 | % | ff_hot | transistors, core and integrator extracted |
+| flatness_2u (stretch) | at most 1 | 8.684 | % | ff_hot | transistors, core and integrator extracted |
 | phase_margin | at least 60 | 68.24 | deg | ff_hot | transistors, core and integrator extracted |
 | startup | at most 10 | 2.814 | us | ss_hot | schematic (bias) |
 | settling | at most 200 | 62.97 | ns | ss_cold | transistors, core and integrator extracted |
 | noise | at most 450 | 443.9 | e rms | ss_hot | transistors, core and integrator extracted |
 | noise_low (stretch) | at most 300 | 443.9 | e rms | ss_hot | transistors, core and integrator extracted |
 | power | at most 1.1 | 1.047 | mW | tt | transistors, core and integrator extracted |
-| channel | at most 1 | 0.8205 | % | ff_hot | transistors, core and integrator extracted |
-| channel_mismatch | at most 1 | 0.6606 | % | tt | transistors, core and integrator extracted |
-| model_agreement | at most 1 | 0.0892 | % | ff_hot | model, fitted to block runs with the core and integrator extracted |
+| channel | at most 1 | 0.8208 | % | ff_hot | transistors, core and integrator extracted |
+| channel_mismatch | at most 1 | 0.6602 | % | tt | transistors, core and integrator extracted |
+| model_agreement | at most 1 | 0.0893 | % | ff_hot | model, fitted to block runs with the core and integrator extracted |
 | logic_bench | at most 0 | 0 |  | tt | model |
 | logic_reset | at most 0 | 0 |  | tt | model |
 | flow_setup | at least 0 | 8.791 | ns | tt | routed layout |
