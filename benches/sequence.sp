@@ -15,6 +15,7 @@ vdvdd dvdd 0 {dvdd}
 * clock, reset and enable
 vclk clk_source 0 pulse(0 {dvdd} 1n 0.5n 0.5n 9.5n 20n)
 rclk clk_source clk 50
+cclk clk 0 10f
 vrst_n rst_n_source 0 pwl(0 0 100n 0 101n {dvdd})
 rrst_n rst_n_source rst_n 1k
 ven en_source 0 pwl(0 {dvdd} 1200n {dvdd} 1201n 0 1500n 0 1501n {dvdd})

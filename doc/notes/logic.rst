@@ -226,9 +226,9 @@ The synthesised netlist was simulated as transistors by hand at tt (1.2 V, 27 C)
 Sequence bench
 ~~~~~~~~~~~~~~
 
-``benches/sequence.sp`` runs ``sequencer_cosim`` and ``phases`` for 2.1 us from a 50 MHz clock with 0.5 ns edges through 50 ohm. rst_n rises at 100 ns. Five trips of 80 ns come through 1 kohm. The second falls inside an event and the fourth while en is low, so three events are expected. Trim is code 16. The switch drives are loaded with 20 to 40 fF and the count pins with 5 fF.
+``benches/sequence.sp`` runs ``sequencer_cosim`` and ``phases`` for 2.1 us from a 50 MHz clock with 0.5 ns edges through 50 ohm onto a 10 fF wire estimate. rst_n rises at 100 ns. Five trips of 80 ns come through 1 kohm. The second falls inside an event and the fourth while en is low, so three events are expected. Trim is code 16. The switch drives are loaded with 20 to 40 fF and the count pins with 5 fF.
 
-.. list-table:: Sequence bench, signoff sim, schematic
+.. list-table:: Sequence bench, ``signoff sim signoff/rotiq.toml sequence``, schematic
    :header-rows: 1
 
    * - Corner
@@ -237,24 +237,24 @@ Sequence bench
      - gap2_ns
      - events
    * - tt
-     - 155.86
-     - 23.87
-     - 24.32
+     - 155.64
+     - 24.12
+     - 24.50
      - 3
    * - ss_cold
-     - 154.62
-     - 24.89
-     - 25.70
+     - 154.76
+     - 24.81
+     - 25.66
      - 3
    * - ss_cold, avdd 3.6 V
-     - 156.38
-     - 23.33
-     - 23.81
+     - 156.46
+     - 23.28
+     - 23.64
      - 3
    * - ff_hot
-     - 156.18
-     - 23.67
-     - 23.91
+     - 156.20
+     - 23.72
+     - 23.97
      - 3
 
 Logic bench and reset test
