@@ -284,13 +284,19 @@ bench yet.
 
 The areas are signoff's ``removal.area_um2`` and ``replica.area_um2``, and the wiring is ``CELL.wiring_fF``.
 
-Planted fault
-~~~~~~~~~~~~~
+Planted faults
+~~~~~~~~~~~~~~
 
 ``tests/faults/layout_trim_bottom.patch`` joins the bottom plate of the bit 3 trim unit at column 2 of the
 lower trim row to its bit 4 neighbour with a Metal5 bridge. It is listed as a fault with ``make layout`` as its
 build, and it must fail LVS. The bridge passes DRC, and LVS finds 31 cap groups against 32 and one net fewer,
 because the two caps then sit in parallel on two switches.
+
+``tests/faults/main_unit_width.patch`` draws the four main removal capacitors with the trim unit's width, so
+the removal capacitance falls by about 120 fF and even code 31 stays below 500 fC. It is listed in the core
+configuration with ``make layout`` as its build, and LVS finds it (``xcmain0`` at 114.92 um2 in the schematic
+and 35.16 um2 in the layout, ``signoff run signoff/core.toml`` on a patched copy). In the channel configuration
+the model's trimmed packet caught it too, but there it reran the model's four corners.
 
 Design failures
 ---------------
