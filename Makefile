@@ -101,10 +101,12 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the faults stage splits the jobs among the faults (seen in its run folders), and the model fault needs four
+SIGNOFF_JOBS ?= 12
 
 signoff: deps all layout
 	start=$$(date +%s); status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
+	for config in $(CONFIGS); do signoff run $$config -j $(SIGNOFF_JOBS) || status=$$?; done; \
 	echo "signoff wall time: $$(( $$(date +%s) - start )) s"; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status

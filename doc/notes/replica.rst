@@ -103,8 +103,54 @@ meets the gain but is not yet the block: its operating point is marginal, and it
        areas of the pair, and the fallback leaves the slow loop unsettled (vpre at 0.03 V)
 
 A faster loop recovers from the fallback, but a 2 pF compensation capacitor raised the noise row to 466 e at
-ss_hot. The loop replica needs an operating point that converges without the fallback, for example a start-up
-path that holds ``drive`` near its working level, before its cell is drawn.
+ss_hot.
+
+The loop's amplifier output ``drive`` has no dc path while the pair is starved, and Newton then misses the
+operating point. A fifth design added a start-up path to the loop: two diode-connected PMOS of 0.3u/2u facing
+each other between ``drive`` and ``quiet_level``, which sits about 0.08 V below it, so they pass almost no
+current at the operating point. The channel benches also started Newton near the loop's working level. Its
+schematic figures (``signoff sim signoff/rotiq.toml BENCH --corner C --schematic``) are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - tracking_gain
+     - 0.9975
+     - 0.9983
+     - no value
+     - no value
+   * - noise (e rms)
+     - 381.2
+     - 356.2
+     - 433.1
+     - 418.2
+   * - phase margin (deg)
+     - 74.5
+     - 74.9
+     - 75.1
+     - 74.3
+   * - packet flatness (%)
+     - 0.096
+     - 0.110
+     - 0.129
+     - no value
+   * - settling (ns)
+     - 42.8
+     - 50.1
+     - not valid
+     - not run
+
+The power row reads 1.012 mW at tt. At ss_hot and ff_hot the replica bench's operating point still falls back
+to the transient, at ss_hot the settle bench then starts with ``vpre`` at 0.20 V in place of about 0.32 V, and
+at ff_hot the packet bench falls back twice and sees no event after the x-ray pulse. In a reduced deck the
+fallback at ss_hot went away once the comparator's input was held by a source in place of ``out_fast``, so
+the comparator's input stage is the next place to look. The cell was not drawn, trim_reach and the model
+bench were not run, and the netlist stays off the product.
 
 Level shift over the crossings
 ------------------------------
