@@ -54,8 +54,9 @@ First review
    * - DR-6
      - **CI time exceeded 30 minutes on 8 cores.**
      - serious
-     - The sequencer runs in ``d_cosim``. Trimmed benches trim with one event at code 16 and one at a computed
-       code. Faults aim at short benches.
+     - The sequencer runs in ``d_cosim``, and the event deck feeds the clock straight to its bridge. Trimmed
+       benches trim with one event at code 16 and one at a computed code. Faults aim at short benches, and
+       layout slips are judged by LVS.
      - ``.ci/run`` prints the signoff wall time.
    * - DR-7
      - **The output-step packet turns a feedback-capacitor error into false flatness.**
@@ -349,8 +350,9 @@ not in a review of the plan.
        100 mV on the input node against 27.5 fC with a fixed precharge, and bursts above 1 pC read low.
      - serious
      - A replica with its output follower inside a feedback loop tracks with 0.997 to 0.999 on the schematic
-       (replica note), but its operating point is marginal and its cell is not drawn, so the drawn chain
-       stays. The row is listed as unmet with its figures.
+       (replica note). Even with a start-up path its operating point falls back at ss_hot and ff_hot, and its
+       cell is not drawn, so the drawn chain stays. Five designs are recorded, and the row is listed as unmet
+       with its figures.
      - ``replica`` bench, project row ``tracking_gain`` (at least 0.85, every corner); ``make
        fixed-precharge``.
    * - DR-40

@@ -57,8 +57,8 @@ Tracking gain
 The row ``tracking_gain`` asks for at least 0.85 from ``in`` to ``vpre`` at every corner. The replica bench
 holds a second replica, with the removal array on ``vpre`` and the comparator on ``vth``, 1 kohm behind the
 channel's input node plus an offset, with its bias currents copied from the bias block's output branches, and
-takes the gain from two operating points 0.1 V apart. The chain above misses the row at every corner
-(``signoff sim signoff/rotiq.toml replica --corner C``, extracted core):
+takes the gain from two operating points 0.1 V apart. The chain above misses the row at every corner (replica
+bench of the sign-off run of e024982, core and integrator extracted):
 
 .. list-table::
    :header-rows: 1
@@ -71,8 +71,12 @@ takes the gain from two operating points 0.1 V apart. The chain above misses the
    * - tracking_gain
      - 0.352
      - 0.339
-     - 0.326
-     - 0.366
+     - 0.285
+     - 0.345
+
+At ss_hot and ff_hot every operating point of the bench falls back to ngspice's transient, which leaves vref
+below its settled level, so those two figures are less sure than the others. The bench starts Newton near the
+reference, and both of its operating points at ff_hot now start from the same input node.
 
 The followers' body effect cannot be removed in the drawn core, because the kit's LVS in Magic has no
 isolated p-well, so an NMOS follower must keep its body at avss. The designs below were measured against the
