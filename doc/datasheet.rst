@@ -10,7 +10,7 @@ residual, read at ``out``, so the full well is 4095 packets (2.05 nC).
 The precharge level ``vpre`` and the comparator threshold ``vth`` are both level-shifted copies of the input
 node, taken by a source-follower replica (dynamic thresholding). When the input node drifts with current or
 with a burst, the precharge and the threshold move with it, and nothing in the packet path refers to a fixed
-rail. The drawn replica tracks the input node with a gain of only 0.33 to 0.37, below the 0.85 of the
+rail. The drawn replica tracks the input node with a gain of only 0.29 to 0.35, below the 0.85 of the
 project's tracking_gain row, so the packet moves 18 fC for 100 mV on the input node instead of 27.5 fC with a
 fixed precharge (Dynamic thresholding, below).
 
@@ -312,10 +312,12 @@ with one event at each level, on the schematic replica in both cases.
 The replica moves the packet by 18.3 fC for 100 mV on the input node, the fixed precharge by 27.5 fC, so the
 dynamic thresholding takes out a third of the dependence. The input node moves 2.3 mV from 10 nA to 1 uA,
 which changes the packet by 0.084 % with the replica and by 0.126 % with the fixed precharge. The gain is
-limited by the followers' bodies at avss. The replica bench's tracking_gain reads 0.352, 0.339, 0.326 and
-0.366 at tt, ss_cold, ss_hot and ff_hot (extracted), against the row's 0.85. A replica with its output follower
-inside a feedback loop reaches 0.997 to 0.999 on the schematic but is not yet drawn (replica design note). The
-extracted replica gives the same figures within 0.15 fC.
+limited by the followers' bodies at avss. The replica bench's tracking_gain reads 0.352, 0.339, 0.285 and
+0.345 at tt, ss_cold, ss_hot and ff_hot (sign-off run of e024982, extracted), against the row's 0.85, and the
+two hot figures come from operating points that fell back to ngspice's transient. A replica with its output
+follower inside a feedback loop reaches 0.997 to 0.999 on the schematic, but its operating point still falls
+back at the hot corners and it is not drawn (replica design note). The extracted replica gives the same
+figures within 0.15 fC.
 
 .. image:: plots/fixed_precharge.png
 
