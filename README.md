@@ -39,9 +39,9 @@ blocks are schematics with estimated wire loads. The model rows come from the re
 corner to block runs of that corner, and the flow rows from the routed sequencer.
 
 The table gives each row's worst figure over the corners. The figures are from `bash .ci/run` on a clean
-clone of commit 36f81cd with an empty HOME, and 278 pytest cases passed. The tracking_gain and level_shift rows
-have no value because the replica bench's tracking check voided its run at ff_hot, which the bench's start near
-the reference has since mended.
+clone of commit e024982 with an empty HOME and the locked files beside it, and 278 pytest cases passed. The
+sign-off wall time was 1744 s on 8 cores. At ss_hot and ff_hot the replica bench's operating points fall back
+to ngspice's transient, so its figures there are less sure than at tt and ss_cold.
 [doc/datasheet.rst](doc/datasheet.rst) has every row at every corner (`doc/results.rst`, written by
 `python3 -m rotiq.results` from that run's `spec/values.csv`).
 
@@ -49,8 +49,8 @@ the reference has since mended.
 |---|---|---|---|---|---|
 | trim_reach | at least 1 | 1.45 | LSB | tt | transistors, core schematic with the bias |
 | trim_spread (stretch) | none | 17.89 | % | tt | transistors, core schematic with the bias |
-| tracking_gain | at least 0.85 | no value, pending | V/V | | transistors, core and integrator extracted |
-| level_shift (stretch) | none | no value | V | | transistors, core and integrator extracted |
+| tracking_gain | at least 0.85 | 0.285 | V/V | ss_hot | transistors, core and integrator extracted |
+| level_shift (stretch) | none | 1.895 | V | ss_cold | transistors, core and integrator extracted |
 | bias_ringing | at most 1 | 0.001 | mV | ss_hot | schematic (bias) |
 | phases_stress | at most 3.6 | 3.444 | V | ss_hot | schematic (phases) |
 | flatness | at most 1 | 0.1077 | % | ss_hot | transistors, core and integrator extracted |
@@ -87,7 +87,7 @@ burst reconstructed within 1 % is 1.1 pC. On transistors (`make overload`, schem
 and ss_cold, and larger bursts read low. With one trim at 27 C the packet drifts by 0.27 % from -20 to 85 C
 (`make drift`, extracted core). The replica moves the packet by 18.3 fC for 100 mV on the input node against
 27.5 fC with a fixed precharge (`make fixed-precharge`, schematic replica in both), and its tracking gain of
-0.33 to 0.37 misses the project's row of 0.85. At AVDD 3.6 V no gate of the channel sees more than AVDD, and two
+0.29 to 0.35 in the sign-off run misses the project's row of 0.85. At AVDD 3.6 V no gate of the channel sees more than AVDD, and two
 see more than the 3.3 V rating, the dump and reset switches at 3.44 V from gate to body (`make stress`, core and
 integrator extracted). At the two crossings whose runs had needed ngspice's transient operating point, the front
 end brought up from a supply ramp reaches the state of its operating point (`make power-up`), so there is no
@@ -96,7 +96,7 @@ up` ran on the present netlists; `make records`, `make drift` and `make fixed-pr
 the integrator was drawn and the phases block moved to its inner rails.
 
 `signoff/pending` lists what is still open: the trim span against the specification's "about +-12 %", the
-replica's tracking gain, the phases block's stress row, and the two missed stretch rows.
+replica's tracking gain, and the two missed stretch rows.
 
 ## Use
 
