@@ -26,8 +26,8 @@ xfrontend in out avdd 0 dvdd 0 trim4 trim3 trim2 trim1 trim0 pre dump rst trip f
 xtripload tripload trip dvdd 0 sg13g2_buf_1
 cout out 0 50f
 
-* at ff_hot the operating point falls back to a transient that leaves the gigaohm vref filter unsettled, and the
-* two tracking runs then start from different input nodes
+* without a start near the reference the two tracking runs at ff_hot settled on input nodes 139 mv apart.
+* at ss_hot and ff_hot the operating point still falls back to a transient
 .nodeset v(xfrontend.vref)=2.2 v(in)=2.2 v(xfrontend.out_fast)=2.2
 
 * tracking copy: a second replica with the removal array on vpre and the comparator on vth, its input

@@ -2,8 +2,8 @@
 + count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 ovf
 
 * input buffers
-* the clock goes straight to its bridge: a buffer there doubles every run's time points and reaches no
-* analog node, since the clock drives only the sequencer
+* the clock goes straight to its bridge: a buffer there doubles every run's newton iterations and reaches
+* no analog node, since the clock drives only the sequencer
 xbuffer_rst_n rst_n_in rst_n dvdd dvss sg13g2_buf_1
 xbuffer_en en_in en dvdd dvss sg13g2_buf_1
 xbuffer_trip trip_in trip dvdd dvss sg13g2_buf_1

@@ -318,7 +318,7 @@ Power bench time
 Clock edges on the analog matrix
    The 50 MHz clock reached the sequencer's bridge through a stdcell input buffer, whose 50 ps edges ngspice
    resolved with the whole channel, although the clock drives no analog node. The packet bench's code-14 deck
-   at tt took 4208 time points and 20322 iterations, and in the sign-off run of 07264eb the channel, packet and
+   at tt (core and integrator extracted) took 4208 time points and 20322 iterations, and in the sign-off run of 07264eb the channel, packet and
    model benches took 590 to 950 s a corner. The clock now goes from its 50 ohm source with 0.5 ns edges and a
    10 fF wire estimate straight to the bridge. The same deck then takes 3515 points and 10476 iterations, and the
    sign-off's packet, model and channel runs about 400, 400 and 320 s a corner (run of 36f81cd). The power
