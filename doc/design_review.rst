@@ -363,3 +363,8 @@ not in a review of the plan.
        judged by ``packet_trimmed``. On the model bench at tt and
        ff_hot the slip leaves a level shift of 1.39 and 1.35 V, and code 31 reaches only 469 and 417 fC.
      - Fault entry ``replica_drop_short.patch`` (``spec:packet_trimmed``).
+   * - DR-41
+     - On slow silicon a code found at 27 C, AVDD 3.3 V fails the ±1 % packet row at -20 C, AVDD 3.6 V.
+     - minor
+     - Datasheet and README: find the code at the temperature and supplies of use.
+     - None.

@@ -85,8 +85,10 @@ width, are caught by LVS.
 Outside CI, on the model at tt (`make records`), the reconstructed charge reads 0.17 to 0.30 % low from 10 nA to
 1.47 uA, the 0.9 fC that the trim step leaves plus the packet's rise with the input node, and the largest single
 burst reconstructed within 1 % is 1.1 pC. On transistors (`make overload`, schematic blocks) it is 1 pC at tt and
-ss_cold, and larger bursts read low. With one trim at 27 C the packet drifts by 0.27 % from -20 to 85 C
-(`make drift`, extracted core). The replica moves the packet by 18.3 fC for 100 mV on the input node against 27.5 fC with
+ss_cold, and larger bursts read low. With one trim at 27 C, at tt and AVDD 3.3 V, the packet drifts by 0.27 % from
+-20 to 85 C (`make drift`, extracted core). On slow silicon a code found at 27 C and AVDD 3.3 V fails the ±1 %
+packet row at -20 C and AVDD 3.6 V, so the code is found at the temperature and supplies of use. The replica moves
+the packet by 18.3 fC for 100 mV on the input node against 27.5 fC with
 a fixed precharge (`make fixed-precharge`, schematic replica in both), and its tracking gain of 0.29 to 0.35 in the
 sign-off run of e024982 (core and integrator extracted) misses the project's row of 0.85. At AVDD 3.6 V no gate of
 the channel sees more than AVDD, and two see more than the 3.3 V rating, the dump and reset switches at 3.44 V from
