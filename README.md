@@ -40,9 +40,10 @@ corner to block runs of that corner, and the flow rows from the routed sequencer
 
 The table gives each row's worst figure over the corners. The figures are from `bash .ci/run` on a clean
 clone of commit e024982 with an empty HOME and the locked files beside it, and 278 pytest cases passed. The
-sign-off wall time was 1744 s on 8 cores, and 1986 and 1785 s in runs on 9872bf1 and eeaf8e1 with the same figures. At
-ss_hot and ff_hot the replica bench's operating points fall back to ngspice's transient, so its figures there
-are less sure than at tt and ss_cold.
+sign-off wall time was 1744 s on 8 cores, and 1986 and 1785 s in runs on 9872bf1 and eeaf8e1 with the same figures.
+On a slower 8-core host, where the packet bench at tt took 854 s alone (`signoff sim`), the run of 57ec21f took 3794 s
+with the same figures. At ss_hot and ff_hot the replica bench's operating points fall back to ngspice's transient, so
+its figures there are less sure than at tt and ss_cold.
 [doc/datasheet.rst](doc/datasheet.rst) has every row at every corner (`doc/results.rst`, written by
 `python3 -m rotiq.results` from that run's `spec/values.csv`).
 
