@@ -239,7 +239,9 @@ about 1.45 % of the packet, with code 14 typical. Every trim unit has its own bo
 The packet bench trims on transistors at 100 nA, with one event at code 14 and one at a computed code, and the
 model bench trims on the model (Model, above). Both trim at the corner itself. A code holds only near the
 temperature and supplies at which it was found, so it is found at those of use. On slow silicon a code found at
-27 C and AVDD 3.3 V fails the ±1 % packet row at -20 C and AVDD 3.6 V.
+27 C and AVDD 3.3 V fails the ±1 % packet row at -20 C and AVDD 3.6 V. That case comes from a hand run of the
+front end with the sequencer, not from a bench of the project: no bench here holds a code across temperature and
+supplies on slow silicon.
 
 Over the 49 independent crossings of MOS, rppd, MIM, temperature and AVDD (``trim_reach`` bench) the packet at
 code 14 lies between 416.8 and 596.5 fC, because the MIM moves +-10 % between its corners and the level shift
